@@ -1,0 +1,145 @@
+* ==============================================================================
+* integrator.sp    Steered PMOS loads, hold capacitors, dump and CMFB
+* ==============================================================================
+
+.subckt integrator x_p x_n window dump rf_bias lo_bias cm_rep cm_sense ibias vdd vss
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+* ibias diode and mirrors, L = 1 um for matching
+XMib     ibias ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMsvc    pv    ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMpv     pv    pv    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMpvcm   vcm   pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMscas   vcas  ibias vss   vss sg13_lv_nmos w=24u  l=1u    ng=2  as=8.16p ad=4.56p ps=49.4u pd=24.8u
+
+* vcm: 25 uA into rppd referred to vss, like the quad's source margin below it;
+* the copy vcmr terminates the replica, so the amplifier's reference stays still
+XRcm     vcm   vss   vss   rppd w=0.5u l=52u
+XCcm     vcm   vss   cap_cmim w=50u l=50u
+XMpvcr   vcmr  pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRcmr    vcmr  vss   vss   rppd w=0.5u l=52u
+XCcmr    vcmr  vss   cap_cmim w=36u l=36u
+
+* vcas: switch replica at 1/6.7 under a 0.26 V drop, so each load keeps 0.26 V
+* of VDS. 150 uA and 7 pF because the switch drivers return their gate charge
+* into vcas at every edge
+XRcas    vdd   ncas  vss   rppd w=4u l=27u
+XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=12u  l=0.2u  ng=1  as=4.08p ad=4.08p ps=24.7u pd=24.7u
+XCcas    vcas  vss   cap_cmim w=70u l=70u
+
+* ------------------------------------------------------------------------------
+* Loads and cascode steering
+* ------------------------------------------------------------------------------
+
+* L = 1 um for 0.5 % matching, W for 0.15 V of VDSAT at 1 mA; the 0.46 pF of
+* drain stays off x behind the cascode switch
+XMlp     lp    vload vdd   vdd sg13_lv_pmos w=800u l=1u    ng=40 as=158p  ad=152p  ps=856u  pd=815u
+XMln     ln    vload vdd   vdd sg13_lv_pmos w=800u l=1u    ng=40 as=158p  ad=152p  ps=856u  pd=815u
+
+* steering switches sit in saturation (gate low level vcas) and cascode the
+* loads; L = 0.2 um for cascode gain, W for 0.2 V of VDSAT at 1 mA
+XMsxp    x_p   gx    lp    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
+XMsdp    dlp   gd    lp    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
+XMsxn    x_n   gx    ln    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
+XMsdn    dln   gd    ln    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
+
+* dummy loads hold the dummy drains near x, so the switches stay saturated
+XMdlp    dlp   dlp   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
+XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
+
+* ------------------------------------------------------------------------------
+* Hold capacitors
+* ------------------------------------------------------------------------------
+
+* about 0.1 pF; devices and wiring bring each node to about 0.32 pF
+XCip     x_p   vss   cap_cmim w=8u l=8u
+XCin     x_n   vss   cap_cmim w=8u l=8u
+
+* ------------------------------------------------------------------------------
+* Dump switches
+* ------------------------------------------------------------------------------
+
+* transmission gates, sized to settle well within 4 ns at slow_cold
+XMdn1    x_p   dg    x_n   vss sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdp1    x_p   dgb   x_n   vdd sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMdn2    x_p   dg    vcm   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdp2    x_p   dgb   vcm   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdn3    x_n   dg    vcm   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdp3    x_n   dgb   vcm   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* dump drivers
+XMe1p    dgb   dump  vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMe1n    dgb   dump  vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMe2p    dg    dgb   vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMe2n    dg    dgb   vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Window drivers
+* ------------------------------------------------------------------------------
+
+* own copy of the quad's steering latch, so the switch gates load neither the
+* window pin nor the quad's steering; the outputs never fall together
+XMi0p    wbi   window vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XMi0n    wbi   window vss  vss sg13_lv_nmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMa1p    sx    wbi   vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMa2p    sx    sd    vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMa1n    sx    wbi   ta    vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XMa2n    ta    sd    vss   vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XMb1p    sd    window vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMb2p    sd    sx    vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMb1n    sd    window tb    vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+XMb2n    tb    sx    vss   vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+
+* switch gate drivers swing from vcas to vdd, so each switch is fully off in
+* hold and x floats. gd follows sd and gx follows sx, so the dummy path makes
+* before x breaks and x makes before the dummy breaks
+XMgxu    gx    sx    vdd   vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
+XMgxn    gx    sx    vcas  vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
+XMgdu    gd    sd    vdd   vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
+XMgdn    gd    sd    vcas  vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
+
+* ------------------------------------------------------------------------------
+* CMFB replica at 1/10
+* ------------------------------------------------------------------------------
+
+* one side of the path without signal, 100 uA
+XMlr     lr    vload vdd   vdd sg13_lv_pmos w=80u  l=1u    ng=4  as=21.2p ad=15.2p ps=122u  pd=81.5u
+XMsr     cm_rep vcas  lr    vdd sg13_lv_pmos w=8u   l=0.2u  ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMqr     cm_rep lo_bias qr  vss sg13_lv_nmos w=16u  l=0.28u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XMnr     qr    vdd   dr    vss sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMrr     dr    rf_bias sr  vss sg13_lv_nmos w=10u  l=0.13u ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XRrr     sr    vss   vss   rsil w=0.5u l=6u
+
+* 5 kohm to the decoupled vcm copy puts the replica drain pole far above unity
+* gain. cm_rep and cm_sense are joined outside, where the loop can be broken
+XRxr     cm_rep vcmr  vss   rppd w=0.5u l=10u
+
+* ------------------------------------------------------------------------------
+* CMFB amplifier
+* ------------------------------------------------------------------------------
+
+* five-transistor OTA, 50 uA tail; vload rises with cm_sense, and the 27 pF of
+* load gates sets the dominant pole
+XMtail   tail  ibias vss   vss sg13_lv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XMoa     oa    cm_sense tail vss sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XMob     vload vcm   tail  vss sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XMpa     oa    oa    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XMpb     vload oa    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+
+* ------------------------------------------------------------------------------
+* Estimated wiring
+* ------------------------------------------------------------------------------
+
+Cwxp     x_p   vss   20f
+Cwxn     x_n   vss   20f
+Cwlp     lp    vss   20f
+Cwln     ln    vss   20f
+Cwgx     gx    vss   15f
+Cwgd     gd    vss   15f
+Cwvl     vload vss   30f
+Cwxr     cm_rep vss   5f
+
+.ends integrator

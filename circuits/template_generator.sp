@@ -1,0 +1,196 @@
+* ==============================================================================
+* template_generator.sp    Edge-launched second-difference template driver
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Gate cells
+* ------------------------------------------------------------------------------
+
+* The device wrappers split every width above 3 um into an even number of
+* fingers of at most 3 um, because the gate resistance of one wide finger
+* slows its edge badly. Junction areas follow the kit's finger geometry
+* (0.34 um outer and 0.38 um inner diffusion).
+.subckt template_nmos d g s b w=1u l=0.13u
+.param fingers          = {w <= 3u ? 1 : 2*ceil(w/6u)}
+.param finger_width     = {w/fingers}
+.param source_area      = {fingers == 1 ? w*0.34u : finger_width*(0.68u+(fingers-2)*0.19u)}
+.param drain_area       = {fingers == 1 ? w*0.34u : w*0.19u}
+.param source_perimeter = {fingers == 1 ? 2*(w+0.34u) : 2*(finger_width*(fingers/2+1)+0.68u+(fingers-2)*0.19u)}
+.param drain_perimeter  = {fingers == 1 ? 2*(w+0.34u) : (finger_width+0.38u)*fingers}
+XM d g s b sg13_lv_nmos w={w} l={l} ng={fingers} as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}
+.ends template_nmos
+
+.subckt template_pmos d g s b w=1u l=0.13u
+.param fingers          = {w <= 3u ? 1 : 2*ceil(w/6u)}
+.param finger_width     = {w/fingers}
+.param source_area      = {fingers == 1 ? w*0.34u : finger_width*(0.68u+(fingers-2)*0.19u)}
+.param drain_area       = {fingers == 1 ? w*0.34u : w*0.19u}
+.param source_perimeter = {fingers == 1 ? 2*(w+0.34u) : 2*(finger_width*(fingers/2+1)+0.68u+(fingers-2)*0.19u)}
+.param drain_perimeter  = {fingers == 1 ? 2*(w+0.34u) : (finger_width+0.38u)*fingers}
+XM d g s b sg13_lv_pmos w={w} l={l} ng={fingers} as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}
+.ends template_pmos
+
+.subckt template_inverter in out vdd vss wn=1u wp=2u
+XMN out in vss vss template_nmos w={wn}
+XMP out in vdd vdd template_pmos w={wp}
+.ends template_inverter
+
+* Always-on transmission gate, matched to one inverter delay
+.subckt template_pass in out vdd vss wn=1u wp=2u
+XMN in vdd out vss template_nmos w={wn}
+XMP in vss out vdd template_pmos w={wp}
+.ends template_pass
+
+* Edge combiners that drive the summing capacitors directly. The pulse
+* starts on the input next to the output and ends on the one next to the
+* rail, whose inner node is then already charged.
+.subckt template_nand_driver start stop_b out vdd vss wn=30u wp=30u
+XMNA out start  mid vss template_nmos w={wn}
+XMNB mid stop_b vss vss template_nmos w={wn}
+XMPA out start  vdd vdd template_pmos w={wp}
+XMPB out stop_b vdd vdd template_pmos w={wp}
+.ends template_nand_driver
+
+.subckt template_nor_driver start_b stop out vdd vss wn=19u wp=65u
+XMPA out start_b mid vdd template_pmos w={wp}
+XMPB mid stop    vdd vdd template_pmos w={wp}
+XMNA out start_b vss vss template_nmos w={wn}
+XMNB out stop    vss vss template_nmos w={wn}
+.ends template_nor_driver
+
+* Only the falling edge of the slow node is starved, because only the
+* clock's rising edge is timed. The mirror device sits below the switch, so
+* that its gate sees the switching only through the drain overlap. The
+* sensing inverter is NMOS-heavy to hold its trip point up at the slow
+* corners, where the PMOS is weakest, and its output snaps the slow node
+* down through the regenerative pull-down. That pull-down is gated by the
+* input, so precharge never fights it.
+.subckt template_starved in out nbias vdd vss side=2u
+XMP  slow in    vdd   vdd template_pmos w=3u            $ precharge within a few ns
+XMN  slow in    mid   vss template_nmos w=6u            $ switch, well above the mirrored current
+XMS  mid  nbias vss   vss template_nmos w=16u l=0.5u    $ 8 x ibias, long for output resistance
+XMF  slow sense snap  vss template_nmos w=6u            $ regenerative pull-down
+XMG  snap in    vss   vss template_nmos w=6u            $ opens the feedback at precharge
+XCR  slow vss cap_cmim w={side} l={side}
+XIS  slow    sense   vdd vss template_inverter wn=3u   wp=2u    $ light load on the ramp
+XIB  sense   sense_b vdd vss template_inverter wn=1.5u wp=3u
+XIO  sense_b out     vdd vss template_inverter wn=4u   wp=8u    $ drives one tap buffer
+Cwire_sl slow    vss 1f
+Cwire_se sense   vss 1f
+Cwire_sb sense_b vss 1f
+.ends template_starved
+
+* ------------------------------------------------------------------------------
+* Tap buffer: true and complement copies of one tap, aligned
+* ------------------------------------------------------------------------------
+
+* The true copy passes two inverters and the complement a pass gate and one
+* inverter, and the cross-coupled pair pulls their edges together. Skew
+* between the copies shows directly as common-mode excursion at the quad
+* gates. The pass gate is sized for equal delay at every corner run, and
+* size scales the whole buffer with its load.
+.subckt template_tap tap true complement vdd vss size=8
+XQ1 tap          tap_b        vdd vss template_inverter wn={1u*size}    wp={2u*size}
+XQ2 tap_b        tap_buf      vdd vss template_inverter wn={2.5u*size}  wp={5u*size}
+XIA tap_buf      mid_t        vdd vss template_inverter wn={2u*size}    wp={4u*size}
+XIB mid_t        true         vdd vss template_inverter wn={5u*size}    wp={10u*size}
+XTG tap_buf      mid_c        vdd vss template_pass     wn={1.9u*size}  wp={3.8u*size}
+XIC mid_c        complement   vdd vss template_inverter wn={5u*size}    wp={10u*size}
+XKT true         complement   vdd vss template_inverter wn={1u*size}    wp={2u*size}
+XKC complement   true         vdd vss template_inverter wn={1u*size}    wp={2u*size}
+Cwire_tb tap_b      vss {1f*size}
+Cwire_bf tap_buf    vss {1f*size}
+Cwire_mc mid_c      vss {1f*size}
+Cwire_mt mid_t      vss {1f*size}
+Cwire_t  true       vss {3f*size}
+Cwire_c  complement vss {3f*size}
+.ends template_tap
+
+* ------------------------------------------------------------------------------
+* Template generator
+* ------------------------------------------------------------------------------
+
+.subckt template_generator clk lo_p lo_n ibias vdd vss
+
+* Bias
+XMB ibias ibias vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ diode, 0.51 to 0.62 V
+XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
+
+* Input sharpening
+XIN0 clk   clk_b  vdd vss template_inverter wn=2u wp=4u     $ light load on the 100 ohm clock source
+XIN1 clk_b launch vdd vss template_inverter wn=6u wp=12u    $ drives four starved stages
+
+* Parallel starved stages, one capacitor step of 28 fF per tau. The fixed
+* delay of the switch and the sensing inverters is common to every tap, so
+* the spacing is set mainly by the mirrored current and the steps.
+XS0 launch tap0 ibias vdd vss template_starved side=2u       $ 6 fF
+XS1 launch tap1 ibias vdd vss template_starved side=4.76u    $ 34 fF
+XS2 launch tap2 ibias vdd vss template_starved side=6.43u    $ 62 fF
+XS3 launch tap3 ibias vdd vss template_starved side=7.75u    $ 90 fF
+
+* The end taps carry one unit each and the inner taps three, but the end
+* buffers are two thirds of the inner size, because their narrower devices
+* would otherwise lag. The dummies give the end taps the input load of the
+* inner ones.
+XB0 tap0 true0 complement0 vdd vss template_tap size=5.25
+XB1 tap1 true1 complement1 vdd vss template_tap size=7.9
+XB2 tap2 true2 complement2 vdd vss template_tap size=7.9
+XB3 tap3 true3 complement3 vdd vss template_tap size=5.25
+XD0 tap0 dummy0 vdd vss template_inverter wn=2.65u wp=5.3u
+XD3 tap3 dummy3 vdd vss template_inverter wn=2.65u wp=5.3u
+
+* A NOR input is heavier than a NAND input. These dummies give each true
+* and complement pair the same load, so that their edges stay aligned.
+XL0 true0       load0 vdd vss template_inverter wn=6u wp=18.7u
+XL1 true1       load1 vdd vss template_inverter wn=6u wp=17.8u
+XL2 complement2 load2 vdd vss template_inverter wn=6u wp=17.8u
+XL3 complement3 load3 vdd vss template_inverter wn=6u wp=18.7u
+
+* Combining drivers, about 150 ohm into 108 fF per unit weight (time
+* constant near 10 ps at the quad gates)
+XAD true0       complement1 drive_a_down vdd vss template_nand_driver wn=29.9u wp=29.9u
+XAU complement0 true1       drive_a_up   vdd vss template_nor_driver  wn=19u wp=65.3u
+XBD true1       complement2 drive_b_down vdd vss template_nand_driver wn=59.8u wp=59.8u
+XBU complement1 true2       drive_b_up   vdd vss template_nor_driver  wn=38.1u wp=130.6u
+XCD true2       complement3 drive_c_down vdd vss template_nand_driver wn=29.9u wp=29.9u
+XCU complement2 true3       drive_c_up   vdd vss template_nor_driver  wn=19u wp=65.3u
+
+* Cross-coupled pairs at an eighth of the driver strength hold each up and
+* down output together, because any skew between them appears directly as
+* common mode at the quad gates.
+XKAU drive_a_down drive_a_up   vdd vss template_inverter wn=3.4u wp=6.8u
+XKAD drive_a_up   drive_a_down vdd vss template_inverter wn=3.4u wp=6.8u
+XKBU drive_b_down drive_b_up   vdd vss template_inverter wn=6.8u wp=13.6u
+XKBD drive_b_up   drive_b_down vdd vss template_inverter wn=6.8u wp=13.6u
+XKCU drive_c_down drive_c_up   vdd vss template_inverter wn=3.4u wp=6.8u
+XKCD drive_c_up   drive_c_down vdd vss template_inverter wn=3.4u wp=6.8u
+
+* Summing capacitors, weights -1 +2 -1 on lo_p and the opposite on lo_n.
+* Every up plate is 7 % larger than its down plate, because the quad's gate
+* capacitance rises with voltage and would otherwise pull the common mode
+* down at the main lobe.
+XCAP lo_p drive_a_down cap_cmim w=8.35u l=8.35u
+XCAN lo_n drive_a_up   cap_cmim w=8.65u l=8.65u
+XCBP lo_p drive_b_up   cap_cmim w=12.2u l=12.2u
+XCBN lo_n drive_b_down cap_cmim w=11.8u l=11.8u
+XCCP lo_p drive_c_down cap_cmim w=8.35u l=8.35u
+XCCN lo_n drive_c_up   cap_cmim w=8.65u l=8.65u
+
+* Estimated wiring
+Cwire_clk clk          vss 3f
+Cwire_ln  launch       vss 5f
+Cwire_ib  ibias        vss 5f
+Cwire_t0  tap0         vss 2f
+Cwire_t1  tap1         vss 2f
+Cwire_t2  tap2         vss 2f
+Cwire_t3  tap3         vss 2f
+Cwire_ad  drive_a_down vss 8f
+Cwire_au  drive_a_up   vss 8f
+Cwire_bd  drive_b_down vss 14f
+Cwire_bu  drive_b_up   vss 14f
+Cwire_cd  drive_c_down vss 8f
+Cwire_cu  drive_c_up   vss 8f
+Cwire_lop lo_p         vss 15f
+Cwire_lon lo_n         vss 15f
+
+.ends template_generator

@@ -1,0 +1,173 @@
+# ==============================================================================
+# test_pattern.py    Tests of the pattern measurements and raw reader
+# ==============================================================================
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from uwbmeas import pattern, raw, stimulus
+
+CASES = Path(__file__).parent / "cases"
+SIGMA = 33e-12
+
+
+def received(sign, centre=1e-9):
+    t = np.arange(0, 2e-9, 1e-12)
+    return t, sign * 0.3 * stimulus.gaussian_second_derivative(t - centre, SIGMA)
+
+
+# ------------------------------------------------------------------------------
+# Correlation sign
+# ------------------------------------------------------------------------------
+
+def test_reversed_pulse_flips_correlation():
+    t, template = received(1)
+    _, positive = received(1)
+    _, negative = received(-1)
+    up = pattern.correlate(t, positive, template, 0.8e-9, 1.2e-9)
+    down = pattern.correlate(t, negative, template, 0.8e-9, 1.2e-9)
+    assert up > 0 and down < 0
+    assert down == pytest.approx(-up, rel=1e-12)
+
+
+def test_correlation_of_known_pulse():
+    # The integral of the squared pulse is (3/4) sqrt(pi) sigma times the peak squared.
+    t, template = received(1)
+    _, signal = received(1)
+    expected = 0.75 * np.sqrt(np.pi) * SIGMA * 0.3 * 0.3
+    assert pattern.correlate(t, signal, template, 0, 2e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_reversed_pulse_flips_decoded_sign():
+    t = np.linspace(0, 4e-9, 401)
+    held = np.where(t > 1e-9, 0.15, 0.0)
+    outputs, worst = pattern.decode(t, held, [2e-9], [1])
+    assert outputs[0] == pytest.approx(0.15) and worst == pytest.approx(0.15)
+    outputs, worst = pattern.decode(t, -held, [2e-9], [1])
+    assert outputs[0] == pytest.approx(-0.15) and worst == pytest.approx(-0.15)
+    _, worst = pattern.decode(t, -held, [2e-9], [-1])
+    assert worst == pytest.approx(0.15)
+
+
+def test_decode_takes_the_worst_symbol_in_either_order():
+    t = np.linspace(0, 4e-9, 401)
+    wave = np.where(t < 2e-9, 0.2, -0.09)
+    _, worst = pattern.decode(t, wave, [1e-9, 3e-9], [1, -1])
+    assert worst == pytest.approx(0.09)
+    wave = np.where(t < 2e-9, -0.09, 0.2)
+    _, worst = pattern.decode(t, wave, [1e-9, 3e-9], [-1, 1])
+    assert worst == pytest.approx(0.09)
+
+
+def test_decode_refuses_a_missing_sign():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(pattern.MeasureError):
+        pattern.decode(t, t, [0.5e-9], [0])
+
+
+# ------------------------------------------------------------------------------
+# Alignment
+# ------------------------------------------------------------------------------
+
+def test_main_lobe_time_is_the_same_for_either_polarity():
+    for sign in (1, -1):
+        t, wave = received(sign, centre=0.8437e-9)
+        time, value = pattern.main_lobe(t, wave)
+        assert time == pytest.approx(0.8437e-9, abs=0.05e-12)
+        assert value == pytest.approx(sign * 0.3, rel=1e-3)
+
+
+def test_pick_alignment_in_both_orders():
+    offsets = [-16e-12, -8e-12, 0, 8e-12, 16e-12]
+    assert pattern.pick_alignment(offsets, [0.1, 0.15, 0.12, 0.05, 0.0]) == (-8e-12, 1)
+    assert pattern.pick_alignment(offsets, [0.0, 0.05, 0.12, 0.15, 0.1]) == (8e-12, 3)
+
+
+def test_pick_alignment_follows_the_sent_sign():
+    offsets = [-8e-12, 0, 8e-12]
+    assert pattern.pick_alignment(offsets, [0.1, -0.3, 0.2], sign=-1) == (0, 1)
+    with pytest.raises(pattern.MeasureError):
+        pattern.pick_alignment(offsets, [-0.1, -0.3, -0.2], sign=1)
+
+
+def test_carry_takes_the_largest_magnitude_in_both_orders():
+    t = np.linspace(0, 2e-9, 201)
+    wave = np.where(t < 1e-9, 0.003, -0.001)
+    assert pattern.carry(t, wave, [0.6e-9, 1.6e-9]) == pytest.approx(0.003)
+    wave = np.where(t < 1e-9, -0.001, -0.003)
+    assert pattern.carry(t, wave, [0.6e-9, 1.6e-9]) == pytest.approx(0.003)
+
+
+def test_average_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    current = np.where(t < 5e-9, 10e-3, 0.0)
+    assert pattern.average_power(t, current, 1.2, 0, 10e-9) == pytest.approx(6e-3, rel=1e-2)
+
+
+def test_strobe_outside_the_run_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(pattern.MeasureError):
+        pattern.sample(t, t, [2e-9])
+
+
+# ------------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------------
+
+def test_pulse_train_polarity_and_peak():
+    times, values = stimulus.pulse_train([1e-9, 2e-9], [1, -1], 80e-3, SIGMA)
+    assert np.interp(1e-9, times, values) == pytest.approx(80e-3)
+    assert np.interp(2e-9, times, values) == pytest.approx(-80e-3)
+
+
+def test_edges_refuse_two_rises_in_a_row():
+    with pytest.raises(ValueError):
+        stimulus.edges([1e-9, 2e-9], [], 1.2, 50e-12)
+
+
+# ------------------------------------------------------------------------------
+# Raw files written by ngspice (tests/cases/raw_transient.sp)
+# ------------------------------------------------------------------------------
+
+def test_ac_raw_file_gives_the_known_low_pass():
+    plot = raw.read(CASES / "raw_ac.raw")
+    frequency = np.real(plot["frequency"])
+    response = plot["v(b)"]
+    assert frequency[2] == pytest.approx(1.5e9)
+    expected = 1 / (1 + 1j * frequency / 1e9)
+    assert np.allclose(response, expected, rtol=1e-5)
+
+
+def test_transient_raw_file_reads_whole():
+    plot = raw.read(CASES / "raw_transient.raw")
+    assert plot.plotname == "Transient Analysis"
+    assert np.real(plot["time"])[-1] == pytest.approx(1e-9)
+    assert np.max(np.abs(plot["v(a)"])) == pytest.approx(1.0, rel=1e-2)
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    text = (CASES / "raw_transient.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(text[: len(text) * 2 // 3])
+    with pytest.raises(raw.RawFileError, match="values end"):
+        raw.read(cut)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    garbled.write_text((CASES / "raw_ac.raw").read_text().replace("No. Points: 5", "No. Points: x"))
+    with pytest.raises(raw.RawFileError):
+        raw.read(garbled)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(raw.RawFileError):
+        raw.read(tmp_path / "absent.raw")
+
+
+def test_missing_vector_is_named():
+    plot = raw.read(CASES / "raw_ac.raw")
+    with pytest.raises(raw.RawFileError, match="v\\(c\\)"):
+        plot["v(c)"]

@@ -1,0 +1,201 @@
+# ==============================================================================
+# bench.py    Whole-receiver transient runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import pattern, raw, stimulus
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SIGMA = 33e-12             # pulse sigma
+SOURCE_PEAK = 80e-3        # open-circuit peak behind 50 ohm, 40 mV at the matched input
+WINDOW_HALF = 0.2e-9
+STROBE = 1.0e-9
+DUMP_START = 2.0e-9
+DUMP_STOP = 6.0e-9
+WINDOW_EDGE = 50e-12
+DUMP_EDGE = 100e-12
+CLOCK_EDGE = 50e-12
+FIRST_PULSE = 4.0e-9
+PROBE_GUESS_RF = 60e-12    # source to RF port, before the probe has measured it
+PROBE_CLOCK_LEAD = 0.5e-9  # probe clock edge ahead of the source pulse
+REFINE_STEP = 8e-12
+REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at an edge
+PATTERN = (1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, -1, -1, -1, 1, -1)
+
+_ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"interrupted due to error|unable to open|no such command|"
+                     r"too (few|many) parameters for subcircuit", re.I | re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str = os.environ.get("SIGNOFF_CORNER", "")
+    vdd: float = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    folder: Path = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header: str = os.environ.get("SIGNOFF_HEADER", "")
+    netlist: str = os.environ.get("SIGNOFF_NETLIST", "")
+
+    def check(self):
+        missing = [name for name, value in (("SIGNOFF_HEADER", self.header),
+                                            ("SIGNOFF_NETLIST", self.netlist),
+                                            ("SIGNOFF_DIR", str(self.folder)))
+                   if not value or not Path(value).exists()]
+        if missing or not np.isfinite(self.vdd):
+            raise BenchError(f"run outside signoff: {', '.join(missing) or 'SIGNOFF_VDD'} not set")
+        return self
+
+
+@dataclass
+class Timing:
+    """Symbol times at the source; the RF-port and template latencies come from the probe."""
+    signs: tuple
+    rf_latency: float = PROBE_GUESS_RF
+    clock_shift: list = field(default_factory=list)
+    first: float = FIRST_PULSE
+
+    def source(self, k):
+        return self.first + k * stimulus.SYMBOL_NS * 1e-9
+
+    def centre(self, k):
+        return self.source(k) + self.rf_latency
+
+    @property
+    def count(self):
+        return len(self.signs)
+
+    def strobes(self):
+        return [self.centre(k) + STROBE for k in range(self.count)]
+
+    def window_starts(self):
+        return [self.centre(k) - WINDOW_HALF for k in range(self.count)]
+
+    def stop(self):
+        return self.centre(self.count - 1) + STROBE + 0.3e-9
+
+
+def _sources(timing, vdd, receiver_file):
+    period = stimulus.SYMBOL_NS * 1e-9
+    centres = [timing.centre(k) for k in range(timing.count)]
+    rf_t, rf_v = stimulus.pulse_train([timing.source(k) for k in range(timing.count)],
+                                      timing.signs, SOURCE_PEAK, SIGMA)
+    clock_rises = [timing.source(k) + shift for k, shift in enumerate(timing.clock_shift)]
+    clock_t, clock_v = stimulus.edges(clock_rises, [t + period / 2 for t in clock_rises],
+                                      vdd, CLOCK_EDGE)
+    window_t, window_v = stimulus.edges([c - WINDOW_HALF for c in centres],
+                                        [c + WINDOW_HALF for c in centres], vdd, WINDOW_EDGE)
+    dump_rises = [c + DUMP_START for c in centres]
+    dump_falls = [centres[0] + DUMP_START - period + (DUMP_STOP - DUMP_START)] + \
+                 [c + DUMP_STOP for c in centres]
+    dump_t, dump_v = stimulus.edges(dump_rises, dump_falls, vdd, DUMP_EDGE, start_high=True)
+    return f"""
+.include {receiver_file}
+
+* supply and reference
+Vdd      vdd      0 {{vdd}}
+Iref     vdd      iref 50u
+
+* antenna behind 50 ohm
+Vrf      rf_src   0 {stimulus.pwl(rf_t, rf_v)}
+Rrf      rf_src   rf_in 50
+
+* clock, window and dump behind 100 ohm
+Vclk     clk_src  0 {stimulus.pwl(clock_t, clock_v)}
+Rclk     clk_src  clk_template 100
+Vwin     win_src  0 {stimulus.pwl(window_t, window_v)}
+Rwin     win_src  window 100
+Vdump    dump_src 0 {stimulus.pwl(dump_t, dump_v)}
+Rdump    dump_src dump 100
+
+Xrx rf_in clk_template window dump iref out_p out_n vdd 0 receiver
+
+* comparator input, on its own supply
+Vcmp     vcmp     0 {{vdd}}
+XMcmp1   cmp_d1 out_p cmp_tail 0 sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcmp2   cmp_d2 out_n cmp_tail 0 sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Rcmp1    vcmp cmp_d1 10k
+Rcmp2    vcmp cmp_d2 10k
+Icmp     cmp_tail 0 20u
+Cw_outp  out_p 0 20f
+Cw_outn  out_n 0 20f
+"""
+
+
+def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p"):
+    """One transient of the whole receiver; returns the raw plot."""
+    receiver_file = receiver_file or ROOT / "circuits" / "receiver.sp"
+    deck = corner.folder / f"{name}.sp"
+    result = corner.folder / f"{name}.raw"
+    log = corner.folder / f"{name}.log"
+    result.unlink(missing_ok=True)
+    deck.write_text(f"""* receiver {name} at {corner.name}
+.include {corner.header}
+.include {corner.netlist}
+{_sources(timing, corner.vdd, receiver_file)}
+.control
+save time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) i(vdd)
+tran {step} {timing.stop():.6e} 0 {max_step}
+write {result.name} time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) i(vdd)
+.endc
+.end
+""")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
+                              stdout=handle, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    found = _ERRORS.findall(text)
+    if done.returncode != 0 or found:
+        raise BenchError(f"ngspice failed in {name} (exit {done.returncode}); see {log}")
+    plot = raw.read(result)
+    if plot["time"][-1] < timing.stop() * 0.999:
+        raise BenchError(f"{name} stopped at {plot['time'][-1]:.3e} s of {timing.stop():.3e} s")
+    return plot
+
+
+def differential(plot, positive, negative):
+    return np.real(plot[positive] - plot[negative])
+
+
+def probe(corner, sign=1, receiver_file=None, name="probe"):
+    """One symbol: RF-port main lobe against the template main lobe."""
+    timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
+    plot = run(corner, name, timing, receiver_file)
+    t = np.real(plot["time"])
+    source = timing.source(0)
+    rf_time, rf_value = pattern.main_lobe(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
+                                          source - 0.1e-9, source + 0.5e-9)
+    clock = source - PROBE_CLOCK_LEAD
+    lo_time, lo_value = pattern.main_lobe(t, differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)"),
+                                          clock, clock + 1.2e-9)
+    return {"rf_latency": rf_time - source, "lo_latency": lo_time - clock,
+            "rf_peak": rf_value, "lo_peak": lo_value}
+
+
+def aligned(probe_result, signs, offsets=None):
+    shift = probe_result["rf_latency"] - probe_result["lo_latency"]
+    offsets = offsets if offsets is not None else [0.0] * len(signs)
+    return Timing(signs=tuple(signs), rf_latency=probe_result["rf_latency"],
+                  clock_shift=[shift + offset for offset in offsets])
+
+
+def outputs(plot, timing):
+    t = np.real(plot["time"])
+    return pattern.sample(t, differential(plot, "v(out_p)", "v(out_n)"), timing.strobes())
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()

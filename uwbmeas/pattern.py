@@ -1,0 +1,100 @@
+# ==============================================================================
+# pattern.py    Alignment, decoding and power of the pattern bench
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def _check(t, y):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape or len(t) < 3:
+        raise MeasureError("waveform and time axis differ in shape or are too short")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time axis is not monotonic")
+    return t, y
+
+
+def main_lobe(t, y, start=None, stop=None):
+    """Time and signed value of the largest excursion, interpolated over three samples.
+
+    The largest magnitude is taken so that a negative symbol finds the same lobe as a
+    positive one.
+    """
+    t, y = _check(t, y)
+    inside = np.ones(len(t), bool)
+    if start is not None:
+        inside &= t >= start
+    if stop is not None:
+        inside &= t <= stop
+    index = np.flatnonzero(inside)
+    if len(index) < 3:
+        raise MeasureError("search span holds fewer than three samples")
+    peak = index[np.argmax(np.abs(y[index]))]
+    if peak in (0, len(t) - 1):
+        return t[peak], y[peak]
+    (t0, t1, t2), (y0, y1, y2) = t[peak - 1:peak + 2], y[peak - 1:peak + 2]
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denominator
+    b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denominator
+    if a == 0 or not (t0 <= -b / (2 * a) <= t2):
+        return t1, y1
+    vertex = -b / (2 * a)
+    return vertex, y1 + a * (vertex * vertex - t1 * t1) + b * (vertex - t1)
+
+
+def sample(t, y, times):
+    t, y = _check(t, y)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise MeasureError("a strobe lies outside the simulated time")
+    return np.interp(times, t, y)
+
+
+def decode(t, differential, strobes, signs):
+    """Each symbol's held output, and the smallest output times the sent sign."""
+    outputs = sample(t, differential, strobes)
+    signs = np.asarray(signs, dtype=float)
+    if len(signs) != len(outputs) or np.any(signs == 0):
+        raise MeasureError("every strobed symbol needs a sign of +1 or -1")
+    return outputs, float(np.min(outputs * signs))
+
+
+def carry(t, differential, window_starts, lead=50e-12):
+    """Largest differential magnitude just before each window opens."""
+    values = sample(t, differential, np.asarray(window_starts) - lead)
+    return float(np.max(np.abs(values)))
+
+
+def pick_alignment(offsets, outputs, sign=1):
+    """Offset whose held output is largest in the sent sign's direction."""
+    offsets = np.asarray(offsets, dtype=float)
+    signed = sign * np.asarray(outputs, dtype=float)
+    if len(offsets) != len(signed) or len(offsets) == 0:
+        raise MeasureError("one output is needed for each alignment offset")
+    if not np.any(signed > 0):
+        raise MeasureError("no alignment point gave an output of the sent sign")
+    best = int(np.argmax(signed))
+    return float(offsets[best]), best
+
+
+def average_power(t, supply_current, supply_voltage, start, stop):
+    """Mean of v*i over [start, stop], current taken as flowing out of the supply."""
+    t, current = _check(t, supply_current)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("power span holds fewer than two samples")
+    energy = np.trapezoid(current[inside] * supply_voltage, t[inside])
+    return float(energy / (t[inside][-1] - t[inside][0]))
+
+
+def correlate(t, received, template, start, stop):
+    """Integral of received times template over the window: the ideal correlator."""
+    t, received = _check(t, received)
+    _, template = _check(t, template)
+    inside = (t >= start) & (t <= stop)
+    return float(np.trapezoid(received[inside] * template[inside], t[inside]))
