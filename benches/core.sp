@@ -95,10 +95,14 @@ let vc = 0.5*(v(x_p) + v(x_n))
 let iq = @n.xmul.xmqa1.nsg13_lv_nmos[ids] + @n.xmul.xmqb2.nsg13_lv_nmos[ids]
 +      - @n.xmul.xmqa2.nsg13_lv_nmos[ids] - @n.xmul.xmqb1.nsg13_lv_nmos[ids]
 
-* symbol 1: charge into the quad up to the strobe, and the held output
-meas tran q integ iq from=5.5n to=6.8n
+* symbol 1: charge the quad delivers until the dummies have taken the RF
+* current back, against the held output at the strobe, so any leak in hold
+* shows as error
+meas tran q integ iq from=5.5n to=6.3n
 meas tran vstart find vd at=5.5n
+meas tran vclosed find vd at=6.3n
 meas tran vheld find vd at=6.8n
+meas tran vdump find vd at=7.7n
 let held_mv = 1000*(vheld - vstart)
 let expected_mv = 1000*q/$cxval
 let held_error_pct = 100*(held_mv/expected_mv - 1)
@@ -107,6 +111,10 @@ echo "q_fc = $&q_fc"
 echo "held_mv = $&held_mv"
 echo "expected_mv = $&expected_mv"
 echo "held_error_pct = $&held_error_pct"
+let hold_droop_pct = 100*(vheld/vclosed - 1)
+let dump_droop_pct = 100*(vdump/vclosed - 1)
+echo "hold_droop_pct = $&hold_droop_pct"
+echo "dump_droop_pct = $&dump_droop_pct"
 
 * symbol 2 without signal: carry before the window, common-mode drift to the strobe
 meas tran vcarry find vd at=14.65n

@@ -36,21 +36,17 @@ Rrfp     rfsp  rf_p  150
 Rrfn     rfsn  rf_n  150
 
 * ------------------------------------------------------------------------------
-* Template stand-in: second-derivative Gaussian, sigma 33 ps, through cap_cmim
+* Template generator
 * ------------------------------------------------------------------------------
 
-* about 400 fF of summing capacitance per side, as the template generator's
-* weighted drivers present; 40 ps after the RF source, the delay found by a
-* sweep for the largest held output
-.param slo = 33p
-.param alo = 0.31
-.param tl  = 14.931n
-Blop     lops  0     v = {vdd/2} + alo*(1 - ((time-tl)/slo)^2)*exp(-0.5*((time-tl)/slo)^2)
-Blon     lons  0     v = {vdd/2} - alo*(1 - ((time-tl)/slo)^2)*exp(-0.5*((time-tl)/slo)^2)
-Rlop     lops  lopd  20
-Rlon     lons  lond  20
-XClop    lopd  lo_p  cap_cmim w=16u l=16u
-XClon    lond  lo_n  cap_cmim w=16u l=16u
+* One clock edge launches the symbol 2 template. tclk starts as a guess and
+* is moved in the control section by the measured latency, so the main lobe
+* at the quad gates meets the RF peak, as the receiver's probe aligns them.
+.param tclk = 14.2n
+Iibt     vdd   ibt   50u
+Vclk     clks  0     pwl(0 0 {tclk} 0 {tclk+50p} {vdd})
+Rclk     clks  clk   100
+Xtmpl    clk lo_p lo_n ibt vdd 0 template_generator
 
 * ------------------------------------------------------------------------------
 * Blocks
@@ -69,6 +65,21 @@ Cwcp     x_p   0     20f
 Cwcn     x_n   0     20f
 
 .control
+* latency pass, then the clock edge is moved so the main lobe meets the RF peak
+save v(lo_p) v(lo_n)
+tran 2p 15.4n 13.9n
+let dlo = v(lo_p) - v(lo_n)
+meas tran lobe max dlo from=14.3n to=15.4n
+let level = 0.95*lobe
+meas tran lobe_rise when dlo=$&level rise=1 from=14.3n
+meas tran lobe_fall when dlo=$&level fall=1 from=14.3n
+let latency = 0.5*(lobe_rise + lobe_fall) - 14.2n
+let tnew = 14.891n - latency
+let latency_ps = 1e12*latency
+echo "latency_ps = $&latency_ps"
+alterparam tclk = $&tnew
+reset
+
 save v(x_p) v(x_n) v(lo_p) v(lo_n)
 save @n.xmul.xmrfp.nsg13_lv_nmos[vds] @n.xmul.xmrfp.nsg13_lv_nmos[vdss]
 save @n.xmul.xmrfn.nsg13_lv_nmos[vds] @n.xmul.xmrfn.nsg13_lv_nmos[vdss]
@@ -80,51 +91,43 @@ save @n.xint.xmsxp.nsg13_lv_pmos[vds] @n.xint.xmsxp.nsg13_lv_pmos[vdss]
 save @n.xint.xmsxn.nsg13_lv_pmos[vds] @n.xint.xmsxn.nsg13_lv_pmos[vdss]
 save @n.xint.xmlp.nsg13_lv_pmos[vds] @n.xint.xmlp.nsg13_lv_pmos[vdss]
 save @n.xint.xmln.nsg13_lv_pmos[vds] @n.xint.xmln.nsg13_lv_pmos[vdss]
-save @n.xmul.xmsqp.nsg13_lv_nmos[vds]
-save @n.xmul.xmsqn.nsg13_lv_nmos[vds]
 tran 2p 15.2n
 let m_rf_p = 1000*(abs(@n.xmul.xmrfp.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmrfp.nsg13_lv_nmos[vdss]))
 meas tran rf_p_idle_mv find m_rf_p at=5.90n
-meas tran rf_p_peak_mv find m_rf_p at=14.931n
+meas tran rf_p_peak_mv find m_rf_p at=14.891n
 let m_rf_n = 1000*(abs(@n.xmul.xmrfn.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmrfn.nsg13_lv_nmos[vdss]))
 meas tran rf_n_idle_mv find m_rf_n at=5.90n
-meas tran rf_n_peak_mv find m_rf_n at=14.931n
+meas tran rf_n_peak_mv find m_rf_n at=14.891n
 let m_quad_a1 = 1000*(abs(@n.xmul.xmqa1.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmqa1.nsg13_lv_nmos[vdss]))
 meas tran quad_a1_idle_mv find m_quad_a1 at=5.90n
-meas tran quad_a1_peak_mv find m_quad_a1 at=14.931n
+meas tran quad_a1_peak_mv find m_quad_a1 at=14.891n
 let m_quad_a2 = 1000*(abs(@n.xmul.xmqa2.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmqa2.nsg13_lv_nmos[vdss]))
 meas tran quad_a2_idle_mv find m_quad_a2 at=5.90n
-meas tran quad_a2_peak_mv find m_quad_a2 at=14.931n
+meas tran quad_a2_peak_mv find m_quad_a2 at=14.891n
 let m_quad_b1 = 1000*(abs(@n.xmul.xmqb1.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmqb1.nsg13_lv_nmos[vdss]))
 meas tran quad_b1_idle_mv find m_quad_b1 at=5.90n
-meas tran quad_b1_peak_mv find m_quad_b1 at=14.931n
+meas tran quad_b1_peak_mv find m_quad_b1 at=14.891n
 let m_quad_b2 = 1000*(abs(@n.xmul.xmqb2.nsg13_lv_nmos[vds]) - abs(@n.xmul.xmqb2.nsg13_lv_nmos[vdss]))
 meas tran quad_b2_idle_mv find m_quad_b2 at=5.90n
-meas tran quad_b2_peak_mv find m_quad_b2 at=14.931n
+meas tran quad_b2_peak_mv find m_quad_b2 at=14.891n
 let m_cascode_p = 1000*(abs(@n.xint.xmsxp.nsg13_lv_pmos[vds]) - abs(@n.xint.xmsxp.nsg13_lv_pmos[vdss]))
 meas tran cascode_p_idle_mv find m_cascode_p at=5.90n
-meas tran cascode_p_peak_mv find m_cascode_p at=14.931n
+meas tran cascode_p_peak_mv find m_cascode_p at=14.891n
 let m_cascode_n = 1000*(abs(@n.xint.xmsxn.nsg13_lv_pmos[vds]) - abs(@n.xint.xmsxn.nsg13_lv_pmos[vdss]))
 meas tran cascode_n_idle_mv find m_cascode_n at=5.90n
-meas tran cascode_n_peak_mv find m_cascode_n at=14.931n
+meas tran cascode_n_peak_mv find m_cascode_n at=14.891n
 let m_load_p = 1000*(abs(@n.xint.xmlp.nsg13_lv_pmos[vds]) - abs(@n.xint.xmlp.nsg13_lv_pmos[vdss]))
 meas tran load_p_idle_mv find m_load_p at=5.90n
-meas tran load_p_peak_mv find m_load_p at=14.931n
+meas tran load_p_peak_mv find m_load_p at=14.891n
 let m_load_n = 1000*(abs(@n.xint.xmln.nsg13_lv_pmos[vds]) - abs(@n.xint.xmln.nsg13_lv_pmos[vdss]))
 meas tran load_n_idle_mv find m_load_n at=5.90n
-meas tran load_n_peak_mv find m_load_n at=14.931n
-let d_steer_p = 1000*@n.xmul.xmsqp.nsg13_lv_nmos[vds]
-meas tran steer_p_drop_idle_mv find d_steer_p at=5.90n
-meas tran steer_p_drop_peak_mv find d_steer_p at=14.931n
-let d_steer_n = 1000*@n.xmul.xmsqn.nsg13_lv_nmos[vds]
-meas tran steer_n_drop_idle_mv find d_steer_n at=5.90n
-meas tran steer_n_drop_peak_mv find d_steer_n at=14.931n
+meas tran load_n_peak_mv find m_load_n at=14.891n
 let dlo = v(lo_p) - v(lo_n)
 let vc = 0.5*(v(x_p) + v(x_n))
-meas tran tpk find dlo at=14.931n
+meas tran tpk find dlo at=14.891n
 let template_mv = 1000*tpk
 meas tran x_cm_idle find vc at=5.90n
-meas tran x_cm_peak find vc at=14.931n
+meas tran x_cm_peak find vc at=14.891n
 let x_cm_idle_mv = 1000*x_cm_idle
 let x_cm_peak_mv = 1000*x_cm_peak
 echo "template_mv = $&template_mv"

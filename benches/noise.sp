@@ -18,9 +18,14 @@ Xlna     rf_in     col       feed      base      ib_lna    vdd       0         l
 Xtx      col       vdd       base      feed      0         transformer
 Xsplit   col       rf_p      rf_n      ib_split  vdd       0         splitter
 
-* Stand-in for the multiplier RF port until that cell exists
-Cstand_p rf_p      0         150f
-Cstand_n rf_n      0         150f
+* Multiplier and integrator as the load, in hold (window low, dump high)
+Vcore    vcore     0         {vdd}
+Iib_mult vcore     ib_mult   50u
+Iib_int  vcore     ib_int    50u
+Vwin     window    0         0
+Vdump    dump      0         {vdd}
+Xmult    rf_p      rf_n      lo_p      lo_n      window    out_p     out_n     rf_bias   lo_bias   ib_mult   vcore     0         multiplier
+Xint     out_p     out_n     window    dump      rf_bias   lo_bias   cm_loop   cm_loop   ib_int    vcore     0         integrator
 
 * ==============================================================================
 * Analyses

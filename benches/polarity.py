@@ -23,7 +23,7 @@ def swapped_splitter(corner):
 
 
 def delay(found):
-    return found["rf_latency"] - found["lo_latency"]
+    return found["quad_latency"] - found["lo_latency"]
 
 
 def main():

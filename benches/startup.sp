@@ -45,9 +45,9 @@ Cw_outn  out_n     0         20f
 * Each clock period is sampled 1.55 ns after it starts, which is after the window
 * and before the dump, in uwbmeas.startup.
 .control
-save v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out)
+save v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out) v(xrx.xlna.nbias) v(xrx.xmult.qref) v(xrx.xint.vcm) v(xrx.xint.vcas) v(xrx.xint.vload)
 tran 5p 1.2u 0 20p
-write startup.raw v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out)
+write startup.raw v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out) v(xrx.xlna.nbias) v(xrx.xmult.qref) v(xrx.xint.vcm) v(xrx.xint.vcas) v(xrx.xint.vload)
 .endc
 
 .end

@@ -1,4 +1,4 @@
-Template generator loaded by the quad stand-in
+Template generator loaded by the quad
 * ==============================================================================
 * template.sp    Template generator loaded by the quad
 * ==============================================================================
@@ -12,9 +12,6 @@ Template generator loaded by the quad stand-in
 * ------------------------------------------------------------------------------
 
 Vdd   vdd      0     {vdd}
-Vref  quad_ref 0     0.95
-Vqs   quad_s   0     0.3
-Vqd   quad_d   0     0.65
 Iib   vdd      ibias 50u
 
 Vclk  clk_src  0     pulse(0 {vdd} {launch} 50p 50p {period/2-50p} {period})
@@ -27,17 +24,27 @@ Rclk  clk_src  clk   100
 Xtemplate clk lo_p lo_n ibias vdd 0 template_generator
 
 * ------------------------------------------------------------------------------
-* Quad stand-in, until the multiplier lands
+* Multiplier and integrator as the load, on their own supply
 * ------------------------------------------------------------------------------
 
-* Stand-in for the multiplier: two quad gates per side, each side biased
-* through about 20 kohm of rppd to the quad reference
-XQP1 quad_d lo_p quad_s 0 sg13_lv_nmos w=80u l=0.28u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XQP2 quad_d lo_p quad_s 0 sg13_lv_nmos w=80u l=0.28u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XQN1 quad_d lo_n quad_s 0 sg13_lv_nmos w=80u l=0.28u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XQN2 quad_d lo_n quad_s 0 sg13_lv_nmos w=80u l=0.28u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
-XRP  lo_p quad_ref 0 rppd w=0.5u l=38u
-XRN  lo_n quad_ref 0 rppd w=0.5u l=38u
+* The window opens 0.4 ns before each clock edge and closes 1.4 ns after it, so
+* the quad is on wherever the template's main lobe falls at any corner, and the
+* quad sources have settled from the window's own step before the template
+* starts. The RF port sits at the splitter's output level behind its 150 ohm
+* loads.
+Vcore vcore    0     {vdd}
+Iibm  vcore    ib_mult 50u
+Iibi  vcore    ib_int  50u
+Vrf   rf_dc    0     {vdd - 0.3}
+Rrfp  rf_dc    rf_p  150
+Rrfn  rf_dc    rf_n  150
+Vwin  win_src  0     pulse(0 {vdd} {launch - 0.4n} 50p 50p 1.8n {period})
+Rwin  win_src  window 100
+Vdump dump_src 0     pulse({vdd} 0 {launch - 0.6n} 100p 100p 2.2n {period})
+Rdump dump_src dump  100
+
+Xmult rf_p rf_n lo_p lo_n window out_p out_n rf_bias lo_bias ib_mult vcore 0 multiplier
+Xint  out_p out_n window dump rf_bias lo_bias cm_loop cm_loop ib_int vcore 0 integrator
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -12,22 +12,33 @@
 XMib     ibias ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMsvc    pv    ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMpv     pv    pv    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMpvcm   vcm   pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMpvcm   vcm_ref pv  vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMscas   vcas  ibias vss   vss sg13_lv_nmos w=24u  l=1u    ng=2  as=8.16p ad=4.56p ps=49.4u pd=24.8u
 
 * vcm: 25 uA into rppd referred to vss, like the quad's source margin below it;
 * the copy vcmr terminates the replica, so the amplifier's reference stays still
-XRcm     vcm   vss   vss   rppd w=0.5u l=52u
+XRcm     vcm_ref vss vss   rppd w=0.5u l=55u
+XCcmf    vcm_ref vss cap_cmim w=25u l=25u
+
+* vcm buffer, a 5-transistor OTA at unity gain with 100 uA of tail. Every dump
+* returns the x nodes' common-mode charge into vcm. Behind the 29 kohm reference
+* alone that charge recovered with a 145 ns time constant, so vcm and the output
+* common mode walked by 90 mV over a pattern.
+XMbt     btail ibias vss   vss sg13_lv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
+XMba     ba    vcm_ref btail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=30.4u pd=20.8u
+XMbb     vcm   vcm   btail vss sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.1p  ad=3.4p  ps=30.4u pd=20.8u
+XMbpa    ba    ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XMbpb    vcm   ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XCcm     vcm   vss   cap_cmim w=50u l=50u
 XMpvcr   vcmr  pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRcmr    vcmr  vss   vss   rppd w=0.5u l=52u
+XRcmr    vcmr  vss   vss   rppd w=0.5u l=55u
 XCcmr    vcmr  vss   cap_cmim w=36u l=36u
 
-* vcas: switch replica at 1/6.7 under a 0.26 V drop, so each load keeps 0.26 V
-* of VDS. 150 uA and 7 pF because the switch drivers return their gate charge
-* into vcas at every edge
-XRcas    vdd   ncas  vss   rppd w=4u l=27u
-XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=12u  l=0.2u  ng=1  as=4.08p ad=4.08p ps=24.7u pd=24.7u
+* vcas: switch replica at 1/6.7 under a 0.22 V drop, so each load keeps about
+* 0.22 V of VDS. 150 uA and 7 pF because the switch drivers return their gate
+* charge into vcas at every edge
+XRcas    vdd   ncas  vss   rppd w=4u l=23u
+XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=15u  l=0.3u  ng=1  as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
 XCcas    vcas  vss   cap_cmim w=70u l=70u
 
 * ------------------------------------------------------------------------------
@@ -40,11 +51,12 @@ XMlp     lp    vload vdd   vdd sg13_lv_pmos w=800u l=1u    ng=40 as=158p  ad=152
 XMln     ln    vload vdd   vdd sg13_lv_pmos w=800u l=1u    ng=40 as=158p  ad=152p  ps=856u  pd=815u
 
 * steering switches sit in saturation (gate low level vcas) and cascode the
-* loads; L = 0.2 um for cascode gain, W for 0.2 V of VDSAT at 1 mA
-XMsxp    x_p   gx    lp    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
-XMsdp    dlp   gd    lp    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
-XMsxn    x_n   gx    ln    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
-XMsdn    dln   gd    ln    vdd sg13_lv_pmos w=80u  l=0.2u  ng=8  as=18.2p ad=15.2p ps=104u  pd=83u
+* loads. L = 0.3 um, because the load drain's 0.5 pF takes a share of the
+* signal charge in proportion to the inverse cascode gain; W for VDSAT
+XMsxp    x_p   gx    lp    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
+XMsdp    dlp   gd    lp    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
+XMsxn    x_n   gx    ln    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
+XMsdn    dln   gd    ln    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
 
 * dummy loads hold the dummy drains near x, so the switches stay saturated
 XMdlp    dlp   dlp   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
@@ -54,9 +66,14 @@ XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7
 * Hold capacitors
 * ------------------------------------------------------------------------------
 
-* about 0.1 pF; devices and wiring bring each node to about 0.32 pF
-XCip     x_p   vss   cap_cmim w=8u l=8u
-XCin     x_n   vss   cap_cmim w=8u l=8u
+* about 75 fF; devices and wiring bring each node to about 0.33 pF
+XCip     x_p   vss   cap_cmim w=7u l=7u
+XCin     x_n   vss   cap_cmim w=7u l=7u
+
+* gd rises as gx falls, so these copies of the switch overlap cancel the
+* common-mode step that the x switch gates couple into x at each edge
+XCnp     gd    x_p   cap_cmim w=4u l=4u
+XCnn     gd    x_n   cap_cmim w=4u l=4u
 
 * ------------------------------------------------------------------------------
 * Dump switches
@@ -80,36 +97,34 @@ XMe2n    dg    dgb   vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.6
 * Window drivers
 * ------------------------------------------------------------------------------
 
-* own copy of the quad's steering latch, so the switch gates load neither the
-* window pin nor the quad's steering; the outputs never fall together
-XMi0p    wbi   window vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
+* The x switch gates follow the pin through one stage, like the quad's
+* dummies, and the dummy switch gates take one stage more, so at window start
+* the dummy breaks after x makes. At window end a PMOS on the pin starts
+* pulling gd down at once, the input inverter rises fast (it falls slowly, so
+* the dummy still breaks late at window start), and the weak gx pull-up slows
+* the x switch, so the dummy conducts before x breaks. The loads run on for a few tens of ps
+* after the quad stops, which lifts x by about 0.1 V in hold and keeps the
+* quad off from its drain side.
+XMi0p    wbi   window vdd  vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
 XMi0n    wbi   window vss  vss sg13_lv_nmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMa1p    sx    wbi   vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMa2p    sx    sd    vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMa1n    sx    wbi   ta    vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMa2n    ta    sd    vss   vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMb1p    sd    window vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMb2p    sd    sx    vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMb1n    sd    window tb    vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMb2n    tb    sx    vss   vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-
-* switch gate drivers swing from vcas to vdd, so each switch is fully off in
-* hold and x floats. gd follows sd and gx follows sx, so the dummy path makes
-* before x breaks and x makes before the dummy breaks
-XMgxu    gx    sx    vdd   vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
-XMgxn    gx    sx    vcas  vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
-XMgdu    gd    sd    vdd   vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
-XMgdn    gd    sd    vcas  vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
+XMgxu    gx    window vdd  vdd sg13_lv_pmos w=24u  l=0.13u ng=2  as=8.16p ad=4.56p ps=49.4u pd=24.8u
+XMgxn    gx    window vcas vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
+XMgdu    gd    wbi   vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMgdn    gd    wbi   vcas  vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
+XMgdw    gd    window vcas vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
 * ------------------------------------------------------------------------------
-* CMFB replica at 1/10
+* CMFB replica
 * ------------------------------------------------------------------------------
 
-* one side of the path without signal, 100 uA
-XMlr     lr    vload vdd   vdd sg13_lv_pmos w=80u  l=1u    ng=4  as=21.2p ad=15.2p ps=122u  pd=81.5u
-XMsr     cm_rep vcas  lr    vdd sg13_lv_pmos w=8u   l=0.2u  ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMqr     cm_rep lo_bias qr  vss sg13_lv_nmos w=16u  l=0.28u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XMnr     qr    vdd   dr    vss sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* one side of the path without signal, RF device and quad at 1/10, 80 uA.
+* The load copy is 1/8: the RF current drops by about 15 % in the window,
+* because the drain step at window start couples into the AC-coupled RF gate.
+* Finger width stays at 20 um, as in the loads, since the current density of
+* these devices moves with finger width.
+XMlr     lr    vload vdd   vdd sg13_lv_pmos w=100u l=1u    ng=5  as=25.5p ad=20.4p ps=152u  pd=102u
+XMsr     cm_rep vcas  lr    vdd sg13_lv_pmos w=10u  l=0.3u  ng=1  as=3.4p  ad=3.4p  ps=20.7u pd=20.7u
+XMqr     cm_rep lo_bias dr  vss sg13_lv_nmos w=16u  l=0.4u  ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMrr     dr    rf_bias sr  vss sg13_lv_nmos w=10u  l=0.13u ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XRrr     sr    vss   vss   rsil w=0.5u l=6u
 
@@ -125,7 +140,7 @@ XRxr     cm_rep vcmr  vss   rppd w=0.5u l=10u
 * load gates sets the dominant pole
 XMtail   tail  ibias vss   vss sg13_lv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMoa     oa    cm_sense tail vss sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
-XMob     vload vcm   tail  vss sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+XMob     vload vcm_ref tail vss sg13_lv_nmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XMpa     oa    oa    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XMpb     vload oa    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 

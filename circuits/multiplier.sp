@@ -1,5 +1,5 @@
 * ==============================================================================
-* multiplier.sp    Window-steered Gilbert quad with RF pair
+* multiplier.sp    Gilbert quad with RF pair and gate-steered dummy path
 * ==============================================================================
 
 .subckt multiplier rf_p rf_n lo_p lo_n window x_p x_n rf_bias lo_bias ibias vdd vss
@@ -25,11 +25,13 @@ XRmir    smir  vss   vss   rsil w=0.5u l=12u
 XMpref   pref  pref  vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=2  as=1.36p ad=0.96p ps=10.7u pd=5.5u
 XMpquad  lo_bias pref vdd  vdd sg13_lv_pmos w=8u   l=1u    ng=2  as=1.36p ad=0.96p ps=10.7u pd=5.5u
 
-* quad replica at the quad density (6.25 uA/um) under a 0.36 V resistor margin,
-* so the quad sources sit near 0.27 V whatever the threshold
-XRmargin lo_bias qref vss  rppd w=1u l=28u
-XMqref   qref  qref  vss   vss sg13_lv_nmos w=8u   l=0.28u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* quad replica at 1/10 of a quad device under a resistor margin, so the quad
+* sources sit near 0.25 V whatever the threshold
+XRmargin lo_bias qref vss  rppd w=1u l=26u
+XMqref   qref  qref  vss   vss sg13_lv_nmos w=8u   l=0.4u  ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XClo     lo_bias vss cap_cmim w=30u l=30u
+* qref also restores the dummy gates once a symbol
+XCqref   qref  vss   cap_cmim w=30u l=30u
 
 * ------------------------------------------------------------------------------
 * RF input coupling
@@ -52,53 +54,54 @@ XRsp     srp   vss   vss   rsil w=2u l=1.5u
 XRsn     srn   vss   vss   rsil w=2u l=1.5u
 
 * ------------------------------------------------------------------------------
-* NMOS steering
-* ------------------------------------------------------------------------------
-
-* triode at full gate drive, about 20 ohm (20 to 60 mV of drop)
-XMsqp    sa    steer   dp    vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMsdp    ma    steer_b dp    vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMsqn    sb    steer   dn    vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMsdn    mb    steer_b dn    vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-
-* dummy loads copy the quad's source level, so the RF drains stay put at steering
-XMdump   vdd   lo_bias ma  vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMdumn   vdd   lo_bias mb  vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-
-* ------------------------------------------------------------------------------
 * Quad
 * ------------------------------------------------------------------------------
 
-* 22.4 um2 each, sized from the kit's mismatch data; separate instances for
-* independent draws, placed common-centroid
-XMqa1    x_n   lo_p  sa    vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqa2    x_p   lo_n  sa    vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqb1    x_p   lo_p  sb    vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqb2    x_n   lo_n  sb    vss sg13_lv_nmos w=80u  l=0.28u ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
+* 32 um2 each and L = 0.4 um, for matching and for low DIBL, which would
+* otherwise bleed the held difference through the quad while the window is
+* open; separate instances for independent draws, placed common-centroid
+XMqa1    x_n   lo_p  dp    vss sg13_lv_nmos w=80u  l=0.4u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
+XMqa2    x_p   lo_n  dp    vss sg13_lv_nmos w=80u  l=0.4u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
+XMqb1    x_p   lo_p  dn    vss sg13_lv_nmos w=80u  l=0.4u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
+XMqb2    x_n   lo_n  dn    vss sg13_lv_nmos w=80u  l=0.4u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
 
 * template bias, 20 kohm against 0.4 pF of gate (corner near 20 MHz)
 XRlop    lo_p  lo_bias vss rppd w=0.5u l=38u
 XRlon    lo_n  lo_bias vss rppd w=0.5u l=38u
 
 * ------------------------------------------------------------------------------
+* Dummy path
+* ------------------------------------------------------------------------------
+
+* Each dummy is a third device on its quad pair's source, at the pair's width.
+* In hold its gate is kicked about 0.3 V above the quad gates, so it takes the
+* whole RF current and lifts the quad sources until the quad is off, with the
+* template gates untouched. The quad then draws nothing from x in hold. In
+* the window the gate is clamped to qref, so the dummy is off and the quad
+* takes the current. No switch sits in the RF path.
+XMdump   vdd   hold_p dp   vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
+XMdumn   vdd   hold_n dn   vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
+XCkp     kick  hold_p cap_cmim w=13u l=13u
+XCkn     kick  hold_n cap_cmim w=13u l=13u
+XMclp    hold_p open qref  vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMcln    hold_n open qref  vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The 200 kohm leaks only give the dummy gates a DC level for operating
+* points with window low. The clamp and the kick set the levels, and over a
+* symbol the leaks move them by a few mV.
+XRlkp    vdd   hold_p vss  rppd w=0.5u l=380u
+XRlkn    vdd   hold_n vss  rppd w=0.5u l=380u
+
+* ------------------------------------------------------------------------------
 * Window drivers
 * ------------------------------------------------------------------------------
 
-* small input stage, so the pin's 100 ohm source sees little load
-XMi0p    wb    window vdd  vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XMi0n    wb    window vss  vss sg13_lv_nmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-
-* NAND latch driving the switches: each gate falls only after the other has
-* risen, so one path always conducts (make before break); sized to switch the
-* 0.15 pF of switch gate in about 30 ps
-XMa1p    steer   wb      vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMa2p    steer   steer_b vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMa1n    steer   wb      ta  vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMa2n    ta      steer_b vss vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMb1p    steer_b window  vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMb2p    steer_b steer   vdd vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMb1n    steer_b window  tb  vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
-XMb2n    tb      steer   vss vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4.56p ps=38.1u pd=25.5u
+* One stage from the pin, so the integration follows the window within about
+* 50 ps. The clamp phase is taken one stage later.
+XMkp     kick  window vdd  vdd sg13_lv_pmos w=64u  l=0.13u ng=8  as=15.8p ad=12.2p ps=98.4u pd=66.2u
+XMkn     kick  window vss  vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
+XMop     open  kick  vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMon     open  kick  vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Estimated wiring
@@ -106,15 +109,15 @@ XMb2n    tb      steer   vss vss sg13_lv_nmos w=24u  l=0.13u ng=4  as=6.36p ad=4
 
 Cwxp     x_p   vss   15f
 Cwxn     x_n   vss   15f
-Cwsa     sa    vss   10f
-Cwsb     sb    vss   10f
-Cwdp     dp    vss   8f
-Cwdn     dn    vss   8f
+Cwdp     dp    vss   15f
+Cwdn     dn    vss   15f
 Cwgp     gp    vss   5f
 Cwgn     gn    vss   5f
 Cwlp     lo_p  vss   10f
 Cwln     lo_n  vss   10f
-Cwst     steer vss   20f
-Cwstb    steer_b vss 20f
+Cwhp     hold_p vss  10f
+Cwhn     hold_n vss  10f
+Cwk      kick  vss   15f
+Cwo      open  vss   10f
 
 .ends multiplier

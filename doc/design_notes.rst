@@ -3,8 +3,222 @@ UWB receiver design notes
 =========================
 
 Each design failure met while building the receiver is kept here with its cause and
-its fix. Figures name the bench and corner that gave them.
+its fix. Figures name the bench and corner that gave them, all from ``signoff sim`` on
+the schematic.
 
-1 Bias
-======
+1 Front end
+===========
 
+1.1 Input match above 0 dB
+--------------------------
+The first transformer had the secondary wound in the sense that adds the fed-back
+voltage to the input, so the input resistance was negative and S11 rose above 0 dB
+(bench ``frontend``, typical). Reversing the secondary's winding sense gave the
+inverting transformer that the design needs. The planted fault
+``transformer_winding_reversed`` restores the wrong sense and reads +9.4 dB.
+
+1.2 Negative input resistance near the band edge
+------------------------------------------------
+The splitter input (150 to 200 fF, mostly its gate-drain capacitance multiplied by its
+gain) resonates with the primary near 11 GHz. Above that resonance the fed-back input
+resistance changes sign, which narrowed the match. The primary was held at 1.1 nH and
+the coupling kept low, so the resonance sits at the band edge. The cost is collector
+gain, only 6 dB at 3.1 GHz against 14 dB planned.
+
+1.3 Noise figure against the input match
+----------------------------------------
+A single npn13G2 (Nx = 8) has only 60 to 100 fF of input capacitance, while a
+single-resonance match over 3.1 to 10.6 GHz at -8 dB needs at least 0.83 pF in the
+input loop. Adding 1 pF of cap_cmim at the external base gave the match, but the 19 ohm
+of base and emitter resistance then sits behind that capacitor, and its noise is
+multiplied by about 40 at 10.6 GHz. With the low collector gain of 1.2, the first cut
+reads 13.9 dB of noise figure at typical (bench ``noise``). A sweep of about 3,000
+points over the windings, coupling and capacitors found no point with both S11 at
+-8 dB and a noise figure under 11 dB. This is the first recorded attempt at the noise
+figure row.
+
+1.4 Stability factor below one
+------------------------------
+With a 50 ohm port at the collector, the transformer couples port 2 back to port 1
+(|S12| about 0.28) and |S22| is about 0.93, so mu reaches only 0.69 at 9.6 GHz
+(bench ``stability``, typical). Damping the primary reaches mu = 1 only at 40 ohm,
+where the gain is gone. This is the first recorded attempt at the stability row.
+
+1.5 LNA current low at slow_cold
+--------------------------------
+The PMOS mirror feeding the npn13G2 diode had only 0.17 V of VDS at slow_cold, and the
+LNA drew 3.35 mA. Widening both PMOS devices three times raised it to 3.49 mA. The rest
+of the spread (3.5 to 4.7 mA over the corners) follows the npn13G2 area ratio and the
+temperature.
+
+1.6 Second pass on noise, match and stability
+---------------------------------------------
+Five further attempts followed the first cut, with the figures of bench ``frontend``,
+``noise`` and ``stability``.
+
+1. Parallel npn13G2 devices, so that the emitter junctions carry the input capacitance
+   in front of a smaller base resistance. Each Nx = 10 device gives only 47 to 51 fF,
+   and the Miller current of Cjc into the inductive collector acts as a negative
+   conductance that grows with frequency. Four devices with 0.79 pF gave S11 of
+   -9.6 dB and a noise figure of 8.8 dB at typical, with mu at 0.73.
+2. A 30 ohm resistor in series with the primary made the input resistance flat near
+   41 ohm from 1 to 16 GHz and lifted the low-band collector gain. Four devices at
+   3.6 mA then gave S11 of -7.7 dB, 7.3 dB of noise figure and mu of 1.19 at typical,
+   and 10.1 dB of noise figure at slow_hot.
+3. Six devices at 6 mA reached 4.5 dB at typical but left the input almost purely
+   reactive near 0.8 GHz, where mu fell to 0.87. A 1 kohm rppd shunt at rf_in raised mu
+   to 1.09 for 0.2 dB of noise figure. rsil for the damping resistor drifted from 17 to
+   33 ohm over the corners, so rppd replaced it.
+4. Five Nx = 10 devices at 6.4 mA, a 25 ohm rppd damping resistor, 0.48 pF on the base
+   and 67 fF at the pad meet every front-end row at every corner but the noise figure
+   at slow_hot, 7.68 dB (typical 5.49, slow_cold 5.23, fast_cold 3.59 dB).
+5. 7 mA with a 20 ohm damping resistor moved slow_hot only to 7.63 dB and dropped mu to
+   0.996 at fast_cold, so it was not kept.
+
+At slow_hot and 10.6 GHz the added noise splits into the input devices (47 %), the
+splitter (35 %), the damping resistor (10 %) and the windings (5 %). With a fixed bias
+current the collector noise term grows about with the square of temperature, and the
+collector gain stays near 10 dB because the Miller capacitance of Cjc sets it, whatever
+the current. The noise figure row at slow_hot stays open. A bias that rises with
+temperature, more splitter current or neutralising Cjc from the splitter are the next
+candidates.
+
+2 Template generator
+====================
+
+2.1 Delays three to five times too long
+---------------------------------------
+The current mirror sat above the switch in each starved stage, so its gate was pulled
+down about 90 mV through the gate-source capacitance when the switch closed. The mirror
+was moved below the switch and the bias node decoupled by a 0.4 pF MOS capacitor.
+
+2.2 Delay independent of the starve current
+-------------------------------------------
+In a series chain of starved stages the switch turn-on and the restoring inverter set
+the delay, not the current. The chain was replaced by parallel stages fed from one
+sharpened edge, which differ only in their capacitor step (6, 34, 62 and 90 fF).
+
+2.3 Narrow pulses lost in the pre-drivers
+-----------------------------------------
+Edges of 40 to 50 ps per stage swallowed 70 ps pulses. The pulses are now formed in the
+output NAND and NOR drivers from buffered edges.
+
+2.4 Wide single-finger devices slow
+-----------------------------------
+Devices of 48 um in one finger were about 25 % slower through their gate resistance.
+Fingers are now at most 3 um wide.
+
+2.5 Template common mode moved 30 to 150 mV
+-------------------------------------------
+The common mode is sensitive to skew between the two outputs of a pulse, about 5 mV
+per ps, and the quad's gate capacitance pulled it down about 28 mV at the peak. Aligned
+true and complement buffers, load-balancing dummies, cross-coupled pairs at the driver
+outputs and up-plates 7 % larger than the down-plates bring it to 7.7 to 13.4 mV
+(bench ``template``, all four corners).
+
+2.6 Supply current 1.79 mA
+--------------------------
+The falling clock edge recharges every gate as well. Buffer fan-out, drivers and
+keepers were trimmed to 1.15 mA at typical.
+
+2.7 Peak measurement failed on a sample
+---------------------------------------
+``meas ... when diff=peak`` failed whenever the peak fell exactly on a time point. The
+bench now uses ``max_at``.
+
+3 Multiplier and integrator
+===========================
+
+3.1 Steering 150 to 200 ps late
+-------------------------------
+A five-stage window driver chain with a heavily loaded window pin put the steering
+150 to 200 ps behind the window, and the quad missed the leading lobe. The window pin
+now drives only small inputs, and a NAND latch drives the switches, so steering rises
+90 ps and falls about 110 ps after the window at typical.
+
+3.2 Load drain capacitance on x
+-------------------------------
+The 800/1 um PMOS load has 0.46 pF of drain. With a triode steering switch this would
+sit on x during the window and exceed the 350 fF budget by itself. The steering switches
+were put in saturation, where they also cascode the loads, so x sees only their 47 fF
+and the x node totals 306 to 329 fF (bench ``core``).
+
+3.3 Cascode bias pumped by gate charge
+--------------------------------------
+The switch drivers return about 70 uA of gate charge into vcas, which rose about 0.1 V
+per cycle. The vcas leg was raised to 150 uA with 7 pF of cap_cmim.
+
+3.4 CMFB loop gain of -1.8
+--------------------------
+The replica's drain resistor was tied to vcm, so vcm followed the replica and the loop
+had almost no gain. A separate decoupled copy of vcm now terminates the replica, and
+the loop gain is 51 dB with 58 degrees of phase margin at typical (bench ``cmfb``).
+
+3.5 Loads 40 % short
+--------------------
+The CMFB replica's RF device was 6 um against a 100/10 scaling, so the load bias came
+up 40 % short. It was resized to the scaled width.
+
+3.6 Output lost after the window
+--------------------------------
+In the whole receiver the held output reached 147 mV just after the window and fell to
+85 mV by the strobe, while the output common mode rose by 0.1 V (probe run, typical).
+The quad conducted from x through its floating sources, and the PMOS steering gates
+stopped near vdd - VT. The NMOS steering switches were replaced by a dummy device on
+each quad source node, whose gate is kicked about 0.3 V above the quad gates in hold so
+that it takes the RF current and lifts the quad sources until the quad is off. The
+PMOS steering gates now swing fully from vcas to vdd. The hold droop to the strobe is
+0.01 to 0.03 % at every corner (bench ``core``).
+
+3.7 Common mode collapsed in the window
+---------------------------------------
+Three causes were found in turn. Kick capacitors on the quad gates cut the template
+by 40 % and dropped x to 0.33 V, so the kick moved to the dummy gates. The CMFB
+replica's load copy was rescaled to 1/8 because the RF current drops about 15 % in the
+window. The replica's finger width had moved its current density by 11 %, so it was
+kept at the loads' 20 um.
+
+3.8 Effective window late
+-------------------------
+Latch chains in the window drivers made the effective window run 130 to 240 ps behind
+the window pin. One-stage drivers straight from the pin bring the lag to about 50 ps.
+
+3.9 Quad mismatch above 1.5 %
+-----------------------------
+At 0.4 mA per device the 80/0.28 um quad runs near gm/Id of 15 and mismatched by 2.4
+to 3.0 % (bench ``mismatch``, 20 samples). Lengthening it to 80/0.4 um gives 1.51 % at
+typical and 1.81 % at slow_cold, so the ``quad_mismatch`` row stays open. About 1.45
+times more area would close it at slow_cold, which adds to the template's load.
+
+3.10 Held charge short of Q/C
+-----------------------------
+The held output is 6 to 12 % below Q/C (bench ``core``). The whole deficit is the
+differential current of the PMOS steering switches: the 0.5 pF drain of each load takes
+signal charge through the switch's limited cascode gain, since x sits near the switch's
+triode edge. Longer switches (L of 0.3 and 0.4 um) brought typical to -6.7 and -5.2 %
+but cut Q to 48.6 fC, and wider switches cut Q to 38 fC at slow_cold. The
+``held_charge`` row stays open.
+
+4 Whole receiver
+================
+
+4.1 Refinement peak beyond the five points
+------------------------------------------
+At typical the five alignment points from -16 to +16 ps gave -25, 14, 46, 71 and
+86 mV, rising to the edge (bench ``pattern``). The probe aligned the template's main
+lobe with the main lobe at the RF port, but the RF current reaches the quad later, by
+the splitter's output resistance into the coupling capacitor and the RF gate, and by
+the pole of the quad source node (about 0.55 pF against 8 mS). The probe now reads the
+RF current's main lobe as the voltage between the two quad source nodes, where it
+meets the template, and the five points then peaked at -8 and 0 ps (120 and 119 mV).
+Should the best point still fall at an edge, five more points are run in its
+direction, at most twice.
+
+4.2 Output falling along the pattern
+------------------------------------
+The held outputs fell from 113 mV on the first symbol to 72 mV on the sixteenth, and
+the output common mode before each window fell from 0.77 to 0.68 V (bench ``pattern``,
+typical). Every dump returns the x nodes' common-mode charge into vcm, which was a
+25 uA leg into 29 kohm with 5 pF, so it recovered with a 145 ns time constant and walked
+with the pattern. A unity-gain OTA with 100 uA of tail now drives vcm, and the CMFB
+amplifier takes the quiet reference before the buffer.

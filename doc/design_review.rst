@@ -90,3 +90,61 @@ specification was eased.
        out of the estimate.
      - The offset bench keeps one probe and two symbols. Faults aim at the cheapest row.
      - CPU time of every bench, read from the sign-off logs and recorded in the README.
+
+2 Cases from a second reading of the plan
+=========================================
+
+A second reading of the plan and the specification, without simulation, gave five
+more cases. Each was checked by the shortest simulation that shows it. The table gives
+the case, what was found, the change, and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - Case
+     - Failing case
+     - Finding and fix
+     - Covered by
+   * - S1
+     - The PMOS loads' drain capacitance alone (about 480 fF for 1 mA at L = 1 um and
+       0.15 V of VDSAT) exceeds the 350 fF budget of each x node, since a triode steering
+       switch shares it with x during the window.
+     - Held. The 800/1 um load has 0.46 pF of drain. The steering switches now run in
+       saturation and cascode the loads, so x sees only their drain. The x node totals
+       316 to 340 fF over the corners (bench ``core``).
+     - Row ``x_capacitance`` at every corner.
+   * - S2
+     - While the window is low the quad's sources float up, and at the window's rise the
+       RF current first recharges them while the loads already feed x, so x moves by
+       about 0.27 V in every window.
+     - Held. The sources rose 0.29 V in hold. A dummy device on each quad source node
+       now takes the RF current in hold, with its gate kicked above the quad gates, and
+       the loads are steered by one-stage drivers from the window pin so that they track
+       the RF current. The remaining common-mode excursion is still larger than the plan
+       allows.
+     - Rows ``headroom`` and ``window_drift``, both open in the pending list.
+   * - S3
+     - The simulator holds the source resistor at the corner temperature, so a noise
+       figure computed from its own noise reads 0.7 dB low at 85 C, and the row can pass
+       with a true figure above 6 dB.
+     - Held. The noise figure is computed at every corner from the output noise of
+       everything but the source resistor, over 4 k T0 R A^2 with T0 = 290 K and A the
+       gain from the source EMF.
+     - Bench ``noise`` at every corner, and the test of the 290 K reference in the
+       measurement code.
+   * - S4
+     - A differential servo acting on the load currents outside the window never sees the
+       quad's mismatch, because the quad carries no current there, so the fallback of the
+       offset budget cannot correct the largest term.
+     - Held for the plan. The fallback is now a zeroing phase: after a first dump, the
+       quad and load currents are integrated on x for 0.4 ns without signal, the
+       correction is stored, and x is dumped again before the next window.
+     - The ``offset`` row decides whether the zeroing phase is needed.
+   * - S5
+     - Reading the offset at the window's end, before the steering switches open, misses
+       up to a quarter of the offset charge and lets a true ratio of 0.6 read as 0.45.
+     - Held for the plan's bench table. The offset bench reads both the symbol without
+       signal and the positive symbol at the comparator strobe, 1.00 ns after the pulse
+       peak, after every steering switch has opened.
+     - The ``offset`` row.

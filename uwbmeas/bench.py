@@ -145,9 +145,9 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p"):
 .include {corner.netlist}
 {_sources(timing, corner.vdd, receiver_file)}
 .control
-save time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) i(vdd)
+save time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
 tran {step} {timing.stop():.6e} 0 {max_step}
-write {result.name} time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) i(vdd)
+write {result.name} time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
 .endc
 .end
 """)
@@ -169,22 +169,31 @@ def differential(plot, positive, negative):
 
 
 def probe(corner, sign=1, receiver_file=None, name="probe"):
-    """One symbol: RF-port main lobe against the template main lobe."""
+    """One symbol: the RF current's main lobe against the template's main lobe.
+
+    The RF current is read as the voltage between the quad's two source nodes, where
+    both lobes meet. The RF port itself leads that point by the splitter's output
+    resistance into the coupling capacitor and by the source node's own pole.
+    """
     timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
     plot = run(corner, name, timing, receiver_file)
     t = np.real(plot["time"])
     source = timing.source(0)
-    rf_time, rf_value = pattern.main_lobe(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
-                                          source - 0.1e-9, source + 0.5e-9)
+    port_time, port_value = pattern.main_lobe(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
+                                              source - 0.1e-9, source + 0.5e-9)
+    quad_time, quad_value = pattern.main_lobe(t, differential(plot, "v(xrx.xmult.dn)",
+                                                              "v(xrx.xmult.dp)"),
+                                              port_time - 0.05e-9, port_time + 0.25e-9)
     clock = source - PROBE_CLOCK_LEAD
     lo_time, lo_value = pattern.main_lobe(t, differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)"),
                                           clock, clock + 1.2e-9)
-    return {"rf_latency": rf_time - source, "lo_latency": lo_time - clock,
-            "rf_peak": rf_value, "lo_peak": lo_value}
+    return {"rf_latency": port_time - source, "quad_latency": quad_time - source,
+            "lo_latency": lo_time - clock, "rf_peak": port_value, "quad_peak": quad_value,
+            "lo_peak": lo_value}
 
 
 def aligned(probe_result, signs, offsets=None):
-    shift = probe_result["rf_latency"] - probe_result["lo_latency"]
+    shift = probe_result["quad_latency"] - probe_result["lo_latency"]
     offsets = offsets if offsets is not None else [0.0] * len(signs)
     return Timing(signs=tuple(signs), rf_latency=probe_result["rf_latency"],
                   clock_shift=[shift + offset for offset in offsets])

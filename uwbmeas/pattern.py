@@ -4,9 +4,7 @@
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+from .errors import MeasureError
 
 
 def _check(t, y):

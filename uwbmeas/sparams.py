@@ -8,10 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from uwbmeas import raw
-
-
-class MeasureError(Exception):
-    pass
+from uwbmeas.errors import MeasureError  # noqa: F401
 
 
 def run_folder():
