@@ -70,6 +70,7 @@ let loop_gain_db = 20*log10(tmag[0])
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_mhz = $&unity_gain_mhz"
 echo "loop_gain_db = $&loop_gain_db"
+rusage time
 .endc
 
 .end

@@ -133,6 +133,7 @@ let isup = -i(vdd)
 meas tran isupavg avg isup from=5.0n to=14.091n
 let supply_ma = 1000*isupavg - 0.12
 echo "supply_ma = $&supply_ma"
+rusage time
 .endc
 
 .end

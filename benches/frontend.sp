@@ -58,6 +58,7 @@ let gain_collector_3p1ghz_db = collector_db[0]
 let gain_collector_6p85ghz_db = collector_db[75]
 let gain_collector_10p6ghz_db = collector_db[150]
 print gain_min_db gain_collector_3p1ghz_db gain_collector_6p85ghz_db gain_collector_10p6ghz_db
+rusage time
 .endc
 
 .end

@@ -156,6 +156,7 @@ let margins[18] = load_n_idle_mv
 let margins[19] = load_n_peak_mv
 let vds_margin_min_mv = vecmin(margins)
 echo "vds_margin_min_mv = $&vds_margin_min_mv"
+rusage time
 .endc
 
 .end

@@ -52,6 +52,7 @@ echo "quad_mismatch_pct = $&quad_mismatch_pct"
 echo "load_mismatch_pct = $&load_mismatch_pct"
 echo "quad_current_ua = $&quad_current_ua"
 echo "load_current_ua = $&load_current_ua"
+rusage time
 .endc
 
 .end

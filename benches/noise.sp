@@ -37,6 +37,7 @@ op
 noise v(rf_p, rf_n) vsource lin 151 3.1e9 10.6e9 1
 setplot noise1
 write noise.raw all
+rusage time
 .endc
 
 .end

@@ -28,6 +28,7 @@ let collector_v = v(col)
 print collector_v
 sp lin 300 0.1e9 30e9 0
 write stability.raw s_1_1 s_1_2 s_2_1 s_2_2
+rusage time
 .endc
 
 .end

@@ -48,6 +48,7 @@ Cw_outn  out_n     0         20f
 save v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out) v(xrx.xlna.nbias) v(xrx.xmult.qref) v(xrx.xint.vcm) v(xrx.xint.vcas) v(xrx.xint.vload)
 tran 5p 1.2u 0 20p
 write startup.raw v(out_p) v(out_n) v(xrx.ib_lna) v(xrx.ib_split) v(xrx.ib_tmpl) v(xrx.ib_mult) v(xrx.ib_int) v(xrx.rf_bias) v(xrx.lo_bias) v(xrx.lna_out) v(xrx.xlna.nbias) v(xrx.xmult.qref) v(xrx.xint.vcm) v(xrx.xint.vcas) v(xrx.xint.vload)
+rusage time
 .endc
 
 .end

@@ -110,6 +110,7 @@ echo latency_ps = $&latency_ps
 echo supply_ua = $&supply_ua
 echo power_mw = $&power_mw
 echo falling_edge_mv = $&falling_edge_mv
+rusage time
 .endc
 
 .end

@@ -214,7 +214,17 @@ meets the template, and the five points then peaked at -8 and 0 ps (120 and 119 
 Should the best point still fall at an edge, five more points are run in its
 direction, at most twice.
 
-4.2 Output falling along the pattern
+4.2 Probe locked to the side lobe
+---------------------------------
+At slow_hot, slow_cold and fast_cold the refinement gave only negative outputs
+(-37 to -125 mV) and the pattern bench stopped. The pulse at the RF port has a leading
+negative lobe about 0.7 times its main lobe, and after the quad source node's pole the
+two lobes there are nearly equal (-58 and +55 mV at slow_hot), so the largest
+magnitude picked the leading lobe and aligned the template 60 ps early. The probe now
+takes the lobe of the port's sign within 10 ps before to 120 ps after the port's main
+lobe. Typical is unchanged, and slow_hot then peaked at +8 ps with 75 mV.
+
+4.3 Output falling along the pattern
 ------------------------------------
 The held outputs fell from 113 mV on the first symbol to 72 mV on the sixteenth, and
 the output common mode before each window fell from 0.77 to 0.68 V (bench ``pattern``,

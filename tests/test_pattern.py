@@ -171,3 +171,12 @@ def test_missing_vector_is_named():
     plot = raw.read(CASES / "raw_ac.raw")
     with pytest.raises(raw.RawFileError, match="v\\(c\\)"):
         plot["v(c)"]
+
+
+def test_main_lobe_of_a_given_sign():
+    t = np.arange(0, 2e-9, 1e-12)
+    wave = -0.08 * np.exp(-0.5 * ((t - 1.0e-9) / 20e-12) ** 2) \
+        + 0.07 * np.exp(-0.5 * ((t - 1.06e-9) / 20e-12) ** 2)
+    assert pattern.main_lobe(t, wave)[0] == pytest.approx(1.0e-9, abs=1e-12)
+    assert pattern.main_lobe(t, wave, sign=1)[0] == pytest.approx(1.06e-9, abs=1e-12)
+    assert pattern.main_lobe(t, -wave, sign=-1)[0] == pytest.approx(1.06e-9, abs=1e-12)

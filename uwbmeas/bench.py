@@ -27,6 +27,8 @@ CLOCK_EDGE = 50e-12
 FIRST_PULSE = 4.0e-9
 PROBE_GUESS_RF = 60e-12    # source to RF port, before the probe has measured it
 PROBE_CLOCK_LEAD = 0.5e-9  # probe clock edge ahead of the source pulse
+QUAD_LEAD = 10e-12         # span of the quad-source lobe search around the port's lobe
+QUAD_LAG = 120e-12
 REFINE_STEP = 8e-12
 REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at an edge
 PATTERN = (1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, -1, -1, -1, 1, -1)
@@ -148,6 +150,7 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p"):
 save time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
 tran {step} {timing.stop():.6e} 0 {max_step}
 write {result.name} time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
+rusage time
 .endc
 .end
 """)
@@ -173,7 +176,11 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
 
     The RF current is read as the voltage between the quad's two source nodes, where
     both lobes meet. The RF port itself leads that point by the splitter's output
-    resistance into the coupling capacitor and by the source node's own pole.
+    resistance into the coupling capacitor and by the source node's own pole. The
+    filtered side lobe there is nearly as large as the main lobe, so the lobe of the
+    port's sign that follows the port's main lobe is taken. The template's main lobe is
+    positive by construction, and under mismatch its side lobes can outgrow it, so only
+    its positive lobe counts.
     """
     timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
     plot = run(corner, name, timing, receiver_file)
@@ -183,10 +190,11 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
                                               source - 0.1e-9, source + 0.5e-9)
     quad_time, quad_value = pattern.main_lobe(t, differential(plot, "v(xrx.xmult.dn)",
                                                               "v(xrx.xmult.dp)"),
-                                              port_time - 0.05e-9, port_time + 0.25e-9)
+                                              port_time - QUAD_LEAD, port_time + QUAD_LAG,
+                                              sign=np.sign(port_value))
     clock = source - PROBE_CLOCK_LEAD
     lo_time, lo_value = pattern.main_lobe(t, differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)"),
-                                          clock, clock + 1.2e-9)
+                                          clock, clock + 1.2e-9, sign=1)
     return {"rf_latency": port_time - source, "quad_latency": quad_time - source,
             "lo_latency": lo_time - clock, "rf_peak": port_value, "quad_peak": quad_value,
             "lo_peak": lo_value}

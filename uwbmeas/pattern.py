@@ -17,11 +17,11 @@ def _check(t, y):
     return t, y
 
 
-def main_lobe(t, y, start=None, stop=None):
+def main_lobe(t, y, start=None, stop=None, sign=None):
     """Time and signed value of the largest excursion, interpolated over three samples.
 
-    The largest magnitude is taken so that a negative symbol finds the same lobe as a
-    positive one.
+    Without a sign the largest magnitude is taken, so that a negative symbol finds the
+    same lobe as a positive one. With a sign, only excursions of that sign count.
     """
     t, y = _check(t, y)
     inside = np.ones(len(t), bool)
@@ -32,7 +32,7 @@ def main_lobe(t, y, start=None, stop=None):
     index = np.flatnonzero(inside)
     if len(index) < 3:
         raise MeasureError("search span holds fewer than three samples")
-    peak = index[np.argmax(np.abs(y[index]))]
+    peak = index[np.argmax(np.abs(y[index]) if sign is None else sign * y[index])]
     if peak in (0, len(t) - 1):
         return t[peak], y[peak]
     (t0, t1, t2), (y0, y1, y2) = t[peak - 1:peak + 2], y[peak - 1:peak + 2]
