@@ -232,3 +232,26 @@ typical). Every dump returns the x nodes' common-mode charge into vcm, which was
 25 uA leg into 29 kohm with 5 pF, so it recovered with a 145 ns time constant and walked
 with the pattern. A unity-gain OTA with 100 uA of tail now drives vcm, and the CMFB
 amplifier takes the quiet reference before the buffer.
+
+5 Departures from the plan
+==========================
+
+The changes below depart from the architecture on purpose. Each follows from a
+failure above or from a simpler way to meet the same rule.
+
+* The bias block hands every block one 50 uA current, and each block builds its own
+  references from it with replica devices referred to vss (the RF and quad references
+  in the multiplier, vcm and vcas in the integrator, the npn13G2 diode in the LNA). The
+  replicas then sit beside the devices they track.
+* The LNA uses five npn13G2 devices of Nx = 10 at 6.4 mA in total, not one device of
+  Nx = 4 to 8 at 4 mA (notes 1.3 and 1.6). Its collector sits 0.17 to 0.19 V below vdd
+  because of the damping resistor, and VCE stays at 0.914 V or more at 1.08 V.
+* The 25 ohm rppd damping resistor is placed inside the ``transformer`` cell, between
+  the primary and its vdd tap, because the primary and the splitter share the LNA's
+  output pin. Moving it into the LNA needs one more LNA pin for the tap, to be done
+  before the core is drawn.
+* The multiplier has no NMOS steering switches. A dummy device on each quad source
+  node takes the RF current in hold (note 3.6), so no switch sits in the RF path.
+* The quad devices are 80/0.4 um (32 um2) instead of 80/0.28 um (note 3.9).
+* The probe reads the RF current at the quad source nodes rather than at the RF port
+  (note 4.1).
