@@ -2,6 +2,8 @@
 # test_pattern.py    Tests of the pattern measurements and raw reader
 # ==============================================================================
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -128,11 +130,21 @@ def test_edges_refuse_two_rises_in_a_row():
 
 
 # ------------------------------------------------------------------------------
-# Raw files written by ngspice (tests/cases/raw_transient.sp)
+# Raw files written by ngspice from tests/cases/raw_transient.sp
 # ------------------------------------------------------------------------------
 
-def test_ac_raw_file_gives_the_known_low_pass():
-    plot = raw.read(CASES / "raw_ac.raw")
+@pytest.fixture(scope="module")
+def written(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("raw")
+    shutil.copy(CASES / "raw_transient.sp", folder)
+    done = subprocess.run(["ngspice", "-b", "raw_transient.sp"], cwd=folder,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder
+
+
+def test_ac_raw_file_gives_the_known_low_pass(written):
+    plot = raw.read(written / "raw_ac.raw")
     frequency = np.real(plot["frequency"])
     response = plot["v(b)"]
     assert frequency[2] == pytest.approx(1.5e9)
@@ -140,24 +152,24 @@ def test_ac_raw_file_gives_the_known_low_pass():
     assert np.allclose(response, expected, rtol=1e-5)
 
 
-def test_transient_raw_file_reads_whole():
-    plot = raw.read(CASES / "raw_transient.raw")
+def test_transient_raw_file_reads_whole(written):
+    plot = raw.read(written / "raw_transient.raw")
     assert plot.plotname == "Transient Analysis"
     assert np.real(plot["time"])[-1] == pytest.approx(1e-9)
     assert np.max(np.abs(plot["v(a)"])) == pytest.approx(1.0, rel=1e-2)
 
 
-def test_truncated_raw_file_fails(tmp_path):
-    text = (CASES / "raw_transient.raw").read_bytes()
+def test_truncated_raw_file_fails(written, tmp_path):
+    text = (written / "raw_transient.raw").read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(text[: len(text) * 2 // 3])
     with pytest.raises(raw.RawFileError, match="values end"):
         raw.read(cut)
 
 
-def test_garbled_raw_file_fails(tmp_path):
+def test_garbled_raw_file_fails(written, tmp_path):
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "raw_ac.raw").read_text().replace("No. Points: 5", "No. Points: x"))
+    garbled.write_text((written / "raw_ac.raw").read_text().replace("No. Points: 5", "No. Points: x"))
     with pytest.raises(raw.RawFileError):
         raw.read(garbled)
 
@@ -167,8 +179,8 @@ def test_missing_raw_file_fails(tmp_path):
         raw.read(tmp_path / "absent.raw")
 
 
-def test_missing_vector_is_named():
-    plot = raw.read(CASES / "raw_ac.raw")
+def test_missing_vector_is_named(written):
+    plot = raw.read(written / "raw_ac.raw")
     with pytest.raises(raw.RawFileError, match="v\\(c\\)"):
         plot["v(c)"]
 

@@ -1,5 +1,5 @@
-* raw_transient.sp    Generator of raw_transient.raw and raw_ac.raw
-* Run from tests/cases with `ngspice -b raw_transient.sp`; both outputs are committed.
+* raw_transient.sp    RC low-pass written to ngspice raw files
+* The unit tests run this deck in a scratch folder and read what it writes.
 v1 a 0 dc 0 ac 1 sin(0 1 1e9)
 r1 a b 1k
 c1 b 0 159.155f
