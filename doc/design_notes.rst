@@ -224,6 +224,13 @@ magnitude picked the leading lobe and aligned the template 60 ps early. The prob
 takes the lobe of the port's sign within 10 ps before to 120 ps after the port's main
 lobe. Typical is unchanged, and slow_hot then peaked at +8 ps with 75 mV.
 
+In the offset bench, sample 11 at slow_cold and at slow_hot still aligned to a side
+lobe. There the template itself was distorted by mismatch: its main lobe reached only
+203 mV while its side lobes reached -253 and -299 mV (nominal 399 mV and about -200 mV).
+The template's main lobe is positive by construction, so the probe now takes only its
+positive lobe, and the offset row then holds at every corner. The template generator's
+own sensitivity to mismatch has not been run as a bench of its own yet.
+
 4.3 Output falling along the pattern
 ------------------------------------
 The held outputs fell from 113 mV on the first symbol to 72 mV on the sixteenth, and
