@@ -22,8 +22,10 @@ Xsplit   col       rf_p      rf_n      ib_split  vdd       0         splitter
 Vcore    vcore     0         {vdd}
 Iib_mult vcore     ib_mult   50u
 Iib_int  vcore     ib_int    50u
-Vwin     window    0         0
-Vdump    dump      0         {vdd}
+Vwin     win_src   0         0
+Rwin     win_src   window    100
+Vdump    dump_src  0         {vdd}
+Rdump    dump_src  dump      100
 Xmult    rf_p      rf_n      lo_p      lo_n      window    out_p     out_n     rf_bias   lo_bias   ib_mult   vcore     0         multiplier
 Xint     out_p     out_n     window    dump      rf_bias   lo_bias   cm_loop   cm_loop   ib_int    vcore     0         integrator
 

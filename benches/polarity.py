@@ -22,17 +22,13 @@ def swapped_splitter(corner):
     return copy
 
 
-def delay(found):
-    return found["quad_latency"] - found["lo_latency"]
-
-
 def main():
     corner = bench.Corner().check()
     positive = bench.probe(corner, 1, name="probe_positive")
     negative = bench.probe(corner, -1, name="probe_negative")
     swapped = bench.probe(corner, 1, swapped_splitter(corner), name="probe_swapped")
-    reference = delay(positive)
-    skews = [delay(negative) - reference, delay(swapped) - reference]
+    reference = bench.clock_shift(positive)
+    skews = [bench.clock_shift(negative) - reference, bench.clock_shift(swapped) - reference]
     if positive["rf_peak"] * negative["rf_peak"] >= 0:
         raise pattern.MeasureError("the negative probe symbol did not invert the RF port")
 

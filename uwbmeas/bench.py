@@ -200,8 +200,13 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
             "lo_peak": lo_value}
 
 
+def clock_shift(probe_result):
+    """Clock edge against the source pulse that meets the two main lobes."""
+    return probe_result["quad_latency"] - probe_result["lo_latency"]
+
+
 def aligned(probe_result, signs, offsets=None):
-    shift = probe_result["quad_latency"] - probe_result["lo_latency"]
+    shift = clock_shift(probe_result)
     offsets = offsets if offsets is not None else [0.0] * len(signs)
     return Timing(signs=tuple(signs), rf_latency=probe_result["rf_latency"],
                   clock_shift=[shift + offset for offset in offsets])
