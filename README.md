@@ -41,7 +41,7 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 Every figure below is from the schematic (no block is drawn yet) and was made by
 `signoff run signoff/receiver.toml`, run by `.ci/run` on a clean clone of commit
-9158ee9 on 2026-12-20. The locked rows of the specification come first. The offset row
+fd67fae on 2026-12-20. The locked rows of the specification come first. The offset row
 gives the mean less and plus three sigma of 20 fixed-seed mismatch samples. Rows marked
 open stand in `signoff/pending` with their reasons, and that run ended `SIGNOFF OPEN`.
 Blank cells are corners that a row does not cover.
@@ -122,23 +122,23 @@ The benches, what they run and the figures they print are listed below.
 The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset bench's figure covers all 20 samples, and the
-mismatch bench runs only at the two corners of its rows. The whole CI run took 21 minutes
-of wall time and 125 CPU minutes on 8 cores.
+mismatch bench runs only at the two corners of its rows. The whole CI run took 27 minutes
+of wall time on 8 cores.
 
 | bench | typical | slow_hot | slow_cold | fast_cold |
 |---|---:|---:|---:|---:|
 | cmfb | 0 | 0 | 0 | 0 |
-| core | 10 | 10 | 12 | 12 |
-| frontend | 1 | 1 | 2 | 1 |
-| headroom | 30 | 31 | 30 | 33 |
-| mismatch | 4 | not run | 5 | not run |
-| noise | 1 | 1 | 1 | 1 |
-| offset | 769 | 678 | 630 | 783 |
-| pattern | 328 | 339 | 354 | 342 |
-| polarity | 31 | 28 | 29 | 29 |
+| core | 16 | 17 | 19 | 17 |
+| frontend | 1 | 1 | 1 | 1 |
+| headroom | 52 | 50 | 51 | 51 |
+| mismatch | 5 | not run | 5 | not run |
+| noise | 0 | 1 | 1 | 1 |
+| offset | 913 | 813 | 826 | 992 |
+| pattern | 408 | 411 | 420 | 413 |
+| polarity | 44 | 46 | 41 | 48 |
 | stability | 0 | 0 | 0 | 0 |
-| startup | 625 | 584 | 584 | 712 |
-| template | 60 | 64 | 65 | 64 |
+| startup | 834 | 746 | 758 | 929 |
+| template | 93 | 102 | 99 | 105 |
 
 ## 5 Open items
 
