@@ -13,7 +13,6 @@ XMib     ibias ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.7
 XMsvc    pv    ibias vss   vss sg13_lv_nmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMpv     pv    pv    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMpvcm   vcm_ref pv  vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMscas   vcas  ibias vss   vss sg13_lv_nmos w=24u  l=1u    ng=2  as=8.16p ad=4.56p ps=49.4u pd=24.8u
 
 * vcm: 25 uA into rppd referred to vss, like the quad's source margin below it;
 * the copy vcmr terminates the replica, so the amplifier's reference stays still
@@ -34,11 +33,13 @@ XMpvcr   vcmr  pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.3
 XRcmr    vcmr  vss   vss   rppd w=0.5u l=55u
 XCcmr    vcmr  vss   cap_cmim w=36u l=36u
 
-* vcas: switch replica at 1/6.7 under a 0.22 V drop, so each load keeps about
-* 0.22 V of VDS. 150 uA and 7 pF because the switch drivers return their gate
-* charge into vcas at every edge
-XRcas    vdd   ncas  vss   rppd w=4u l=23u
-XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=15u  l=0.3u  ng=1  as=5.1p  ad=5.1p  ps=30.7u pd=30.7u
+* vcas: switch replica at 1/1.7 under a 0.22 V drop, so each load keeps about
+* 0.22 V of VDS. The switch drivers return about 70 uA of gate charge into vcas
+* on average, so the leg runs at 600 uA, where that moves vcas by about 10 mV,
+* and the diode's 8 mS against 7 pF restores it within a nanosecond.
+XRcas    vdd   ncas  vss   rppd w=16u l=23u
+XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=60u  l=0.3u  ng=4  as=11.2p ad=9.0p ps=72.6u pd=64.6u
+XMscas   vcas  ibias vss   vss sg13_lv_nmos w=96u  l=1u    ng=8  as=18.9p ad=17.3p ps=123u  pd=110u
 XCcas    vcas  vss   cap_cmim w=70u l=70u
 
 * ------------------------------------------------------------------------------

@@ -30,8 +30,6 @@ XMpquad  lo_bias pref vdd  vdd sg13_lv_pmos w=8u   l=1u    ng=2  as=1.36p ad=0.9
 XRmargin lo_bias qref vss  rppd w=1u l=26u
 XMqref   qref  qref  vss   vss sg13_lv_nmos w=8u   l=0.4u  ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XClo     lo_bias vss cap_cmim w=30u l=30u
-* qref also restores the dummy gates once a symbol
-XCqref   qref  vss   cap_cmim w=30u l=30u
 
 * ------------------------------------------------------------------------------
 * RF input coupling
@@ -74,34 +72,22 @@ XRlon    lo_n  lo_bias vss rppd w=0.5u l=38u
 * ------------------------------------------------------------------------------
 
 * Each dummy is a third device on its quad pair's source, at the pair's width.
-* In hold its gate is kicked about 0.3 V above the quad gates, so it takes the
-* whole RF current and lifts the quad sources until the quad is off, with the
-* template gates untouched. The quad then draws nothing from x in hold. In
-* the window the gate is clamped to qref, so the dummy is off and the quad
-* takes the current. No switch sits in the RF path.
-XMdump   vdd   hold_p dp   vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
-XMdumn   vdd   hold_n dn   vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
-XCkp     kick  hold_p cap_cmim w=13u l=13u
-XCkn     kick  hold_n cap_cmim w=13u l=13u
-XMclp    hold_p open qref  vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMcln    hold_n open qref  vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* The 200 kohm leaks only give the dummy gates a DC level for operating
-* points with window low. The clamp and the kick set the levels, and over a
-* symbol the leaks move them by a few mV.
-XRlkp    vdd   hold_p vss  rppd w=0.5u l=380u
-XRlkn    vdd   hold_n vss  rppd w=0.5u l=380u
+* In hold its gate sits at vdd, so it takes the whole RF current and lifts the
+* quad sources about 0.1 V above the quad gates (lo_bias near 0.7 V), which
+* leaves the quad under 0.1 % of its window current at every corner. In the
+* window the gate is at vss and the quad takes the current. Both levels are
+* the rails, so the hold state is the same in every symbol.
+XMdump   vdd   hold  dp    vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
+XMdumn   vdd   hold  dn    vss sg13_lv_nmos w=160u l=0.4u  ng=16 as=30.6p ad=27.2p ps=197u  pd=181u
 
 * ------------------------------------------------------------------------------
-* Window drivers
+* Window driver
 * ------------------------------------------------------------------------------
 
-* One stage from the pin, so the integration follows the window within about
-* 50 ps. The clamp phase is taken one stage later.
-XMkp     kick  window vdd  vdd sg13_lv_pmos w=64u  l=0.13u ng=8  as=15.8p ad=12.2p ps=98.4u pd=66.2u
-XMkn     kick  window vss  vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
-XMop     open  kick  vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMon     open  kick  vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* one stage from the pin, so the integration follows the window within about
+* 50 ps; it swings about 1.3 pF of dummy gate rail to rail
+XMkp     hold  window vdd  vdd sg13_lv_pmos w=64u  l=0.13u ng=8  as=15.8p ad=12.2p ps=98.4u pd=66.2u
+XMkn     hold  window vss  vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
 
 * ------------------------------------------------------------------------------
 * Estimated wiring
@@ -115,9 +101,6 @@ Cwgp     gp    vss   5f
 Cwgn     gn    vss   5f
 Cwlp     lo_p  vss   10f
 Cwln     lo_n  vss   10f
-Cwhp     hold_p vss  10f
-Cwhn     hold_n vss  10f
-Cwk      kick  vss   15f
-Cwo      open  vss   10f
+Cwh      hold  vss   25f
 
 .ends multiplier
