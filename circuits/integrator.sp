@@ -68,8 +68,8 @@ XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7
 * ------------------------------------------------------------------------------
 
 * about 75 fF; devices and wiring bring each node to about 0.33 pF
-XCip     x_p   vss   cap_cmim w=7u l=7u
-XCin     x_n   vss   cap_cmim w=7u l=7u
+XCip     x_p   vss   cap_cmim w=4.6u l=4.6u
+XCin     x_n   vss   cap_cmim w=4.6u l=4.6u
 
 * gd rises as gx falls, so these copies of the switch overlap cancel the
 * common-mode step that the x switch gates couple into x at each edge

@@ -58,10 +58,10 @@ XRsn     srn   vss   vss   rsil w=2u l=1.5u
 * 32 um2 each and L = 0.4 um, for matching and for low DIBL, which would
 * otherwise bleed the held difference through the quad while the window is
 * open; separate instances for independent draws, placed common-centroid
-XMqa1    x_n   lo_p  dp    vss sg13_lv_nmos w=80u  l=0.6u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqa2    x_p   lo_n  dp    vss sg13_lv_nmos w=80u  l=0.6u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqb1    x_p   lo_p  dn    vss sg13_lv_nmos w=80u  l=0.6u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
-XMqb2    x_n   lo_n  dn    vss sg13_lv_nmos w=80u  l=0.6u  ng=8  as=15.3p ad=13.6p ps=98.6u pd=90.6u
+XMqa1    x_n   lo_p  dp    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
+XMqa2    x_p   lo_n  dp    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
+XMqb1    x_p   lo_p  dn    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
+XMqb2    x_n   lo_n  dn    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
 
 * template bias, 20 kohm against 0.4 pF of gate (corner near 20 MHz)
 XRlop    lo_p  lo_bias vss rppd w=0.5u l=38u
