@@ -34,10 +34,13 @@ def main():
 
     # pattern at the chosen delay
     timing = bench.aligned(found, bench.PATTERN, [best] * len(bench.PATTERN))
-    plot = bench.run(corner, "pattern", timing)
+    plot = bench.run(corner, "pattern", timing, extra=bench.BIAS_NODES)
     t = np.real(plot["time"])
     difference = bench.differential(plot, "v(out_p)", "v(out_n)")
     held, output_min = pattern.decode(t, difference, timing.strobes(), timing.signs)
+    before = [start - 50e-12 for start in timing.window_starts()]
+    spreads = {f"{node[2:-1].split('.')[-1]}_spread_mv": 1e3 * pattern.spread(t, np.real(plot[node]), before)
+               for node in bench.BIAS_NODES}
     period = bench.stimulus.SYMBOL_NS * 1e-9
     power = pattern.average_power(t, -np.real(plot["i(vdd)"]), corner.vdd,
                                   timing.source(0) - period / 2,
@@ -54,6 +57,9 @@ def main():
                  alignment_peaked=float(0 < index < len(refined) - 1),
                  **{f"symbol_{k:02d}_mv": value * 1e3 for k, value in enumerate(held)},
                  output_min_mv=output_min * 1e3,
+                 walk_pct=pattern.walk(held, timing.signs),
+                 sign_asymmetry_pct=pattern.sign_asymmetry(held, timing.signs),
+                 **spreads,
                  carry_mv=pattern.carry(t, difference, timing.window_starts()) * 1e3,
                  power_mw=power * 1e3)
 

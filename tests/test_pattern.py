@@ -94,6 +94,39 @@ def test_pick_alignment_follows_the_sent_sign():
         pattern.pick_alignment(offsets, [-0.1, -0.3, -0.2], sign=1)
 
 
+def test_walk_of_a_known_pattern_in_both_orders():
+    outputs = [0.100, -0.090, 0.098, -0.090, 0.096, -0.090]
+    signs = [1, -1, 1, -1, 1, -1]
+    assert pattern.walk(outputs, signs) == pytest.approx(100 * 0.004 / 0.098)
+    assert pattern.walk(outputs[::-1], signs[::-1]) == pytest.approx(100 * 0.004 / 0.098)
+    flipped = [-value for value in outputs]
+    negated = [-sign for sign in signs]
+    assert pattern.walk(flipped, negated) == pytest.approx(100 * 0.004 / 0.098)
+
+
+def test_walk_refuses_a_wrong_sign_or_a_lone_symbol():
+    with pytest.raises(pattern.MeasureError):
+        pattern.walk([0.1, -0.1, -0.05, -0.1], [1, -1, 1, -1])
+    with pytest.raises(pattern.MeasureError):
+        pattern.walk([0.1, -0.1, -0.1], [1, -1, -1])
+
+
+def test_sign_asymmetry_of_a_known_pattern():
+    assert pattern.sign_asymmetry([0.098, -0.089, 0.098, -0.089], [1, -1, 1, -1]) \
+        == pytest.approx(100 * (0.098 / 0.089 - 1))
+    assert pattern.sign_asymmetry([-0.089, 0.098], [-1, 1]) == pytest.approx(100 * (0.098 / 0.089 - 1))
+    assert pattern.sign_asymmetry([0.089, -0.098], [1, -1]) == pytest.approx(100 * (0.089 / 0.098 - 1))
+    with pytest.raises(pattern.MeasureError):
+        pattern.sign_asymmetry([0.1, 0.1], [1, 1])
+
+
+def test_spread_over_sample_times():
+    t = np.linspace(0, 4e-9, 401)
+    wave = 0.4 + 0.01 * (t > 2e-9) - 0.02 * (t > 3e-9)
+    assert pattern.spread(t, wave, [1e-9, 2.5e-9, 3.5e-9]) == pytest.approx(0.02)
+    assert pattern.spread(t, wave, [3.5e-9, 1e-9]) == pytest.approx(0.01)
+
+
 def test_carry_takes_the_largest_magnitude_in_both_orders():
     t = np.linspace(0, 2e-9, 201)
     wave = np.where(t < 1e-9, 0.003, -0.001)

@@ -32,6 +32,8 @@ QUAD_LAG = 120e-12
 REFINE_STEP = 8e-12
 REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at an edge
 PATTERN = (1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, -1, -1, -1, 1, -1)
+BIAS_NODES = ("v(xrx.xint.vcas)", "v(xrx.xint.vload)", "v(xrx.xint.vcm)", "v(xrx.lo_bias)",
+              "v(xrx.rf_bias)", "v(xrx.xmult.dp)", "v(xrx.xmult.dn)")
 
 _ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open|no such command|"
@@ -135,9 +137,12 @@ Cw_outn  out_n 0 20f
 """
 
 
-def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p"):
+def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=()):
     """One transient of the whole receiver; returns the raw plot."""
     receiver_file = receiver_file or ROOT / "circuits" / "receiver.sp"
+    vectors = " ".join(("time", "v(out_p)", "v(out_n)", "v(xrx.rf_p)", "v(xrx.rf_n)", "v(xrx.lo_p)",
+                        "v(xrx.lo_n)", "v(xrx.xmult.dp)", "v(xrx.xmult.dn)", "i(vdd)")
+                       + tuple(v for v in extra if v not in ("v(xrx.xmult.dp)", "v(xrx.xmult.dn)")))
     deck = corner.folder / f"{name}.sp"
     result = corner.folder / f"{name}.raw"
     log = corner.folder / f"{name}.log"
@@ -147,9 +152,9 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p"):
 .include {corner.netlist}
 {_sources(timing, corner.vdd, receiver_file)}
 .control
-save time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
+save {vectors}
 tran {step} {timing.stop():.6e} 0 {max_step}
-write {result.name} time v(out_p) v(out_n) v(xrx.rf_p) v(xrx.rf_n) v(xrx.lo_p) v(xrx.lo_n) v(xrx.xmult.dp) v(xrx.xmult.dn) i(vdd)
+write {result.name} {vectors}
 rusage time
 .endc
 .end

@@ -62,6 +62,46 @@ def decode(t, differential, strobes, signs):
     return outputs, float(np.min(outputs * signs))
 
 
+def walk(outputs, signs):
+    """Spread of the held magnitudes along a pattern, in percent.
+
+    For each sign, (max - min) / mean of the magnitudes of that sign's symbols; the
+    larger of the two is returned.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if len(outputs) != len(signs):
+        raise MeasureError("one sign is needed for each held output")
+    spreads = []
+    for sign in (1, -1):
+        magnitudes = sign * outputs[signs == sign]
+        if len(magnitudes) < 2:
+            raise MeasureError(f"the pattern holds fewer than two symbols of sign {sign:+d}")
+        if np.any(magnitudes <= 0):
+            raise MeasureError(f"a symbol of sign {sign:+d} was held with the wrong sign")
+        spreads.append(100 * (magnitudes.max() - magnitudes.min()) / magnitudes.mean())
+    return float(max(spreads))
+
+
+def sign_asymmetry(outputs, signs):
+    """Mean positive magnitude over mean negative magnitude, less one, in percent."""
+    outputs = np.asarray(outputs, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    positive = outputs[signs > 0]
+    negative = -outputs[signs < 0]
+    if len(positive) == 0 or len(negative) == 0 or len(outputs) != len(signs):
+        raise MeasureError("both signs are needed, with one sign for each held output")
+    if negative.mean() <= 0:
+        raise MeasureError("the negative symbols were held with the wrong sign")
+    return float(100 * (positive.mean() / negative.mean() - 1))
+
+
+def spread(t, wave, times):
+    """Largest less smallest value of a waveform over the given sample times."""
+    values = sample(t, wave, times)
+    return float(values.max() - values.min())
+
+
 def carry(t, differential, window_starts, lead=50e-12):
     """Largest differential magnitude just before each window opens."""
     values = sample(t, differential, np.asarray(window_starts) - lead)
