@@ -31,7 +31,7 @@ XClon    los   lo_n  cap_cmim w=16u l=16u
 * ------------------------------------------------------------------------------
 
 Xmul     rf_p rf_n lo_p lo_n window x_p x_n rfb lob ibm vdd 0 multiplier
-Xint     x_p x_n window dump rfb lob cmr cmr ibi vdd 0 integrator
+Xint     x_p x_n window dump rfb lob cmr cmr vcm vcm ibi vdd 0 integrator
 
 * both x nodes held at one level, so each pair and the two loads see the same
 * terminal voltages and differ only by their mismatch

@@ -27,7 +27,7 @@ Rwin     win_src   window    100
 Vdump    dump_src  0         {vdd}
 Rdump    dump_src  dump      100
 Xmult    rf_p      rf_n      lo_p      lo_n      window    out_p     out_n     rf_bias   lo_bias   ib_mult   vcore     0         multiplier
-Xint     out_p     out_n     window    dump      rf_bias   lo_bias   cm_loop   cm_loop   ib_int    vcore     0         integrator
+Xint     out_p     out_n     window    dump      rf_bias   lo_bias   cm_loop   cm_loop   vcm       vcm       ib_int    vcore     0         integrator
 
 * ==============================================================================
 * Analyses

@@ -44,7 +44,7 @@ Vdump dump_src 0     pulse({vdd} 0 {launch - 0.6n} 100p 100p 2.2n {period})
 Rdump dump_src dump  100
 
 Xmult rf_p rf_n lo_p lo_n window out_p out_n rf_bias lo_bias ib_mult vcore 0 multiplier
-Xint  out_p out_n window dump rf_bias lo_bias cm_loop cm_loop ib_int vcore 0 integrator
+Xint  out_p out_n window dump rf_bias lo_bias cm_loop cm_loop vcm vcm ib_int vcore 0 integrator
 
 * ------------------------------------------------------------------------------
 * Analysis

@@ -2,7 +2,7 @@
 * integrator.sp    Steered PMOS loads, hold capacitors, dump and CMFB
 * ==============================================================================
 
-.subckt integrator x_p x_n window dump rf_bias lo_bias cm_rep cm_sense ibias vdd vss
+.subckt integrator x_p x_n window dump rf_bias lo_bias cm_rep cm_sense vcm vcm_sense ibias vdd vss
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -19,13 +19,14 @@ XMpvcm   vcm_ref pv  vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.3
 XRcm     vcm_ref vss vss   rppd w=0.5u l=55u
 XCcmf    vcm_ref vss cap_cmim w=25u l=25u
 
-* vcm buffer, a 5-transistor OTA at unity gain with 100 uA of tail. Every dump
+* vcm buffer, a 5-transistor OTA at unity gain with 100 uA of tail, its
+* feedback joined to vcm outside so that the loop can be broken. Every dump
 * returns the x nodes' common-mode charge into vcm. Behind the 29 kohm reference
 * alone that charge recovered with a 145 ns time constant, so vcm and the output
 * common mode walked by 90 mV over a pattern.
 XMbt     btail ibias vss   vss sg13_lv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMba     ba    vcm_ref btail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=30.4u pd=20.8u
-XMbb     vcm   vcm   btail vss sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.1p  ad=3.4p  ps=30.4u pd=20.8u
+XMbb     vcm   vcm_sense btail vss sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.1p  ad=3.4p  ps=30.4u pd=20.8u
 XMbpa    ba    ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XMbpb    vcm   ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
 XCcm     vcm   vss   cap_cmim w=50u l=50u

@@ -26,6 +26,6 @@ Xsplit   lna_out  rf_n     rf_p     ib_split vdd      vss      splitter
 
 Xtmpl    clk_template lo_p lo_n ib_tmpl vdd vss template_generator
 Xmult    rf_p     rf_n     lo_p     lo_n     window   out_p    out_n    rf_bias  lo_bias  ib_mult  vdd  vss  multiplier
-Xint     out_p    out_n    window   dump     rf_bias  lo_bias  cm_loop  cm_loop  ib_int   vdd      vss  integrator
+Xint     out_p    out_n    window   dump     rf_bias  lo_bias  cm_loop  cm_loop  vcm      vcm      ib_int   vdd  vss  integrator
 
 .ends receiver

@@ -32,7 +32,7 @@ QUAD_LAG = 120e-12
 REFINE_STEP = 8e-12
 REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at an edge
 PATTERN = (1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, -1, -1, -1, 1, -1)
-BIAS_NODES = ("v(xrx.xint.vcas)", "v(xrx.xint.vload)", "v(xrx.xint.vcm)", "v(xrx.lo_bias)",
+BIAS_NODES = ("v(xrx.xint.vcas)", "v(xrx.xint.vload)", "v(xrx.vcm)", "v(xrx.lo_bias)",
               "v(xrx.rf_bias)", "v(xrx.xmult.dp)", "v(xrx.xmult.dn)")
 
 _ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -90,39 +90,48 @@ class Timing:
         return self.centre(self.count - 1) + STROBE + 0.3e-9
 
 
-def _sources(timing, vdd, receiver_file):
+def _logic(name, node, times, values, ramp):
+    """A logic source behind 100 ohm; under a supply ramp its level follows vdd."""
+    if not ramp:
+        return f"V{name:<7} {name}_src 0 {stimulus.pwl(times, values)}\nR{name:<7} {name}_src {node} 100\n"
+    return (f"V{name}_u{'':<5} {name}_u 0 {stimulus.pwl(times, values)}\n"
+            f"B{name:<7} {name}_src 0 V = v(vdd) * v({name}_u)\n"
+            f"R{name:<7} {name}_src {node} 100\n")
+
+
+def _sources(timing, vdd, receiver_file, ramp=0.0):
     period = stimulus.SYMBOL_NS * 1e-9
+    level = 1.0 if ramp else vdd
     centres = [timing.centre(k) for k in range(timing.count)]
     rf_t, rf_v = stimulus.pulse_train([timing.source(k) for k in range(timing.count)],
                                       timing.signs, SOURCE_PEAK, SIGMA)
     clock_rises = [timing.source(k) + shift for k, shift in enumerate(timing.clock_shift)]
     clock_t, clock_v = stimulus.edges(clock_rises, [t + period / 2 for t in clock_rises],
-                                      vdd, CLOCK_EDGE)
+                                      level, CLOCK_EDGE)
     window_t, window_v = stimulus.edges([c - WINDOW_HALF for c in centres],
-                                        [c + WINDOW_HALF for c in centres], vdd, WINDOW_EDGE)
+                                        [c + WINDOW_HALF for c in centres], level, WINDOW_EDGE)
     dump_rises = [c + DUMP_START for c in centres]
     dump_falls = [centres[0] + DUMP_START - period + (DUMP_STOP - DUMP_START)] + \
                  [c + DUMP_STOP for c in centres]
-    dump_t, dump_v = stimulus.edges(dump_rises, dump_falls, vdd, DUMP_EDGE, start_high=True)
+    dump_t, dump_v = stimulus.edges(dump_rises, dump_falls, level, DUMP_EDGE, start_high=True)
+    if ramp:
+        supply = f"""Vdd      vdd      0 PWL(0 0 {ramp:.6e} {{vdd}})
+Bref     vdd      iref I = 50u * min(v(vdd) / {{vdd}}, 1)"""
+    else:
+        supply = """Vdd      vdd      0 {vdd}
+Iref     vdd      iref 50u"""
     return f"""
 .include {receiver_file}
 
 * supply and reference
-Vdd      vdd      0 {{vdd}}
-Iref     vdd      iref 50u
+{supply}
 
 * antenna behind 50 ohm
 Vrf      rf_src   0 {stimulus.pwl(rf_t, rf_v)}
 Rrf      rf_src   rf_in 50
 
 * clock, window and dump behind 100 ohm
-Vclk     clk_src  0 {stimulus.pwl(clock_t, clock_v)}
-Rclk     clk_src  clk_template 100
-Vwin     win_src  0 {stimulus.pwl(window_t, window_v)}
-Rwin     win_src  window 100
-Vdump    dump_src 0 {stimulus.pwl(dump_t, dump_v)}
-Rdump    dump_src dump 100
-
+{_logic("clk", "clk_template", clock_t, clock_v, ramp)}{_logic("win", "window", window_t, window_v, ramp)}{_logic("dump", "dump", dump_t, dump_v, ramp)}
 Xrx rf_in clk_template window dump iref out_p out_n vdd 0 receiver
 
 * comparator input, on its own supply
@@ -137,7 +146,7 @@ Cw_outn  out_n 0 20f
 """
 
 
-def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=()):
+def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=(), ramp=0.0):
     """One transient of the whole receiver; returns the raw plot."""
     receiver_file = receiver_file or ROOT / "circuits" / "receiver.sp"
     vectors = " ".join(("time", "v(out_p)", "v(out_n)", "v(xrx.rf_p)", "v(xrx.rf_n)", "v(xrx.lo_p)",
@@ -150,7 +159,7 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extr
     deck.write_text(f"""* receiver {name} at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-{_sources(timing, corner.vdd, receiver_file)}
+{_sources(timing, corner.vdd, receiver_file, ramp)}
 .control
 save {vectors}
 tran {step} {timing.stop():.6e} 0 {max_step}

@@ -2,18 +2,12 @@
 # startup.py    Settling time after the supply ramp
 # ==============================================================================
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from . import raw
 from .pattern import MeasureError
 
 TOLERANCE = 0.02
 HOLD = 3               # samples inside the band that show a signal has settled
-STROBE_PHASE = 1.55e-9 # sample of each clock period, after the window and before the dump
 
 
 def settle_time(sample_times, samples, tolerance=TOLERANCE):
@@ -38,31 +32,3 @@ def settle_time(sample_times, samples, tolerance=TOLERANCE):
         if slowest is None or settled > latest:
             latest, slowest = settled, name
     return latest, slowest
-
-
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    plot = raw.read(folder / "startup.raw")
-    t = np.real(plot["time"])
-    period = 1e-6 / 110.0
-    ramp = 1e-6
-    first = int(np.ceil(0.5 * ramp / period))
-    strobes = np.arange(first, int(t[-1] / period) + 1) * period + STROBE_PHASE
-    strobes = strobes[strobes <= t[-1]]
-    samples = {}
-    for name, vector in plot.vectors.items():
-        if name == "time":
-            continue
-        samples[name] = np.interp(strobes, t, np.real(vector))
-    if "v(out_p)" in samples and "v(out_n)" in samples:
-        samples["output common mode"] = 0.5 * (samples.pop("v(out_p)") + samples.pop("v(out_n)"))
-    settled, slowest = settle_time(strobes, samples)
-    print(f"settle_ns = {max(settled - ramp, 0.0) * 1e9:.6g}")
-    print(f"# slowest to settle: {slowest}")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, raw.RawFileError) as error:
-        sys.exit(f"startup: {error}")
