@@ -8,7 +8,7 @@ BENCH   ?= pattern
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: pattern bench pytest signoff test clean
+.PHONY: pattern bench crossings pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -19,6 +19,10 @@ pattern:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at the corner crossings, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py 4
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

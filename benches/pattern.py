@@ -41,6 +41,14 @@ def main():
     before = [start - 50e-12 for start in timing.window_starts()]
     spreads = {f"{node[2:-1].split('.')[-1]}_spread_mv": 1e3 * pattern.spread(t, np.real(plot[node]), before)
                for node in bench.BIAS_NODES}
+    # The part of the RF current at the quad that does not follow the sign, weighed by
+    # the template, predicts the sign asymmetry of the held outputs.
+    template = bench.differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)")
+    lobes = [pattern.main_lobe(t, template, c - 0.3e-9, c + 0.5e-9, sign=1)[0]
+             for c in (timing.centre(k) for k in range(timing.count))]
+    quad_current = bench.differential(plot, "v(xrx.xmult.dn)", "v(xrx.xmult.dp)")
+    even = pattern.even_share(t, quad_current, template, lobes[1:], timing.signs[1:])
+
     period = bench.stimulus.SYMBOL_NS * 1e-9
     power = pattern.average_power(t, -np.real(plot["i(vdd)"]), corner.vdd,
                                   timing.source(0) - period / 2,
@@ -59,6 +67,7 @@ def main():
                  output_min_mv=output_min * 1e3,
                  walk_pct=pattern.walk(held, timing.signs),
                  sign_asymmetry_pct=pattern.sign_asymmetry(held, timing.signs),
+                 quad_even_share_pct=even,
                  **spreads,
                  carry_mv=pattern.carry(t, difference, timing.window_starts()) * 1e3,
                  power_mw=power * 1e3)

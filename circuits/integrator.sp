@@ -19,16 +19,16 @@ XMpvcm   vcm_ref pv  vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.3
 XRcm     vcm_ref vss vss   rppd w=0.5u l=55u
 XCcmf    vcm_ref vss cap_cmim w=25u l=25u
 
-* vcm buffer, a 5-transistor OTA at unity gain with 100 uA of tail, its
+* vcm buffer, a 5-transistor OTA at unity gain with 300 uA of tail, its
 * feedback joined to vcm outside so that the loop can be broken. Every dump
-* returns the x nodes' common-mode charge into vcm. Behind the 29 kohm reference
-* alone that charge recovered with a 145 ns time constant, so vcm and the output
-* common mode walked by 90 mV over a pattern.
-XMbt     btail ibias vss   vss sg13_lv_nmos w=16u  l=1u    ng=2  as=5.44p ad=3.04p ps=33.4u pd=16.8u
-XMba     ba    vcm_ref btail vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.1p ad=3.4p ps=30.4u pd=20.8u
-XMbb     vcm   vcm_sense btail vss sg13_lv_nmos w=20u  l=0.5u  ng=4  as=5.1p  ad=3.4p  ps=30.4u pd=20.8u
-XMbpa    ba    ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
-XMbpb    vcm   ba    vdd   vdd sg13_lv_pmos w=10u  l=0.5u  ng=2  as=3.4p  ad=1.9p  ps=21.4u pd=10.8u
+* returns the x nodes' common-mode charge into vcm, about 13 uA on average at
+* slow_hot. At 100 uA of tail the buffer's output resistance let that pull vcm
+* down by 10 mV within two symbols.
+XMbt     btail ibias vss   vss sg13_lv_nmos w=48u  l=1u    ng=6  as=8.84p ad=8.16p ps=57.2u pd=54.4u
+XMba     ba    vcm_ref btail vss sg13_lv_nmos w=60u l=0.5u ng=12 as=10.8p ad=10.2p ps=81.8u pd=70.2u
+XMbb     vcm   vcm_sense btail vss sg13_lv_nmos w=60u  l=0.5u  ng=12 as=10.8p ad=10.2p ps=81.8u pd=70.2u
+XMbpa    ba    ba    vdd   vdd sg13_lv_pmos w=30u  l=0.5u  ng=6  as=5.44p ad=5.1p  ps=39.9u pd=36.4u
+XMbpb    vcm   ba    vdd   vdd sg13_lv_pmos w=30u  l=0.5u  ng=6  as=5.44p ad=5.1p  ps=39.9u pd=36.4u
 XCcm     vcm   vss   cap_cmim w=50u l=50u
 XMpvcr   vcmr  pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRcmr    vcmr  vss   vss   rppd w=0.5u l=55u
@@ -69,8 +69,8 @@ XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7
 * ------------------------------------------------------------------------------
 
 * about 75 fF; devices and wiring bring each node to about 0.33 pF
-XCip     x_p   vss   cap_cmim w=4.6u l=4.6u
-XCin     x_n   vss   cap_cmim w=4.6u l=4.6u
+XCip     x_p   vss   cap_cmim w=4.2u l=4.2u
+XCin     x_n   vss   cap_cmim w=4.2u l=4.2u
 
 * gd rises as gx falls, so these copies of the switch overlap cancel the
 * common-mode step that the x switch gates couple into x at each edge
@@ -81,13 +81,16 @@ XCnn     gd    x_n   cap_cmim w=4u l=4u
 * Dump switches
 * ------------------------------------------------------------------------------
 
-* transmission gates, sized to settle well within 4 ns at slow_cold
+* transmission gates. The x-to-vcm gates are four times the first cut's,
+* because at slow_hot the common mode, which dips about 0.17 V in every
+* window, had not returned to vcm within the 4 ns dump, and each symbol
+* started from the last one's leftover.
 XMdn1    x_p   dg    x_n   vss sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMdp1    x_p   dgb   x_n   vdd sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMdn2    x_p   dg    vcm   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdp2    x_p   dgb   vcm   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdn3    x_n   dg    vcm   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMdp3    x_n   dgb   vcm   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdn2    x_p   dg    vcm   vss sg13_lv_nmos w=8u   l=0.13u ng=2  as=1.52p ad=1.36p ps=11.4u pd=8.76u
+XMdp2    x_p   dgb   vcm   vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=3.04p ad=2.72p ps=19.4u pd=16.8u
+XMdn3    x_n   dg    vcm   vss sg13_lv_nmos w=8u   l=0.13u ng=2  as=1.52p ad=1.36p ps=11.4u pd=8.76u
+XMdp3    x_n   dgb   vcm   vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=3.04p ad=2.72p ps=19.4u pd=16.8u
 
 * dump drivers
 XMe1p    dgb   dump  vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -23,12 +23,14 @@ XCrf     rf_bias vss cap_cmim w=20u l=20u
 XMmir    pref  ibias smir  vss sg13_lv_nmos w=5u   l=0.13u ng=1  as=1.7p  ad=1.7p  ps=10.7u pd=10.7u
 XRmir    smir  vss   vss   rsil w=0.5u l=12u
 XMpref   pref  pref  vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=2  as=1.36p ad=0.96p ps=10.7u pd=5.5u
-XMpquad  lo_bias pref vdd  vdd sg13_lv_pmos w=8u   l=1u    ng=2  as=1.36p ad=0.96p ps=10.7u pd=5.5u
+XMpquad  lo_bias pref vdd  vdd sg13_lv_pmos w=32u  l=1u    ng=8  as=5.44p ad=4.8p  ps=42.8u pd=37.4u
 
-* quad replica at 1/10 of a quad device under a resistor margin, so the quad
-* sources sit near 0.25 V whatever the threshold
-XRmargin lo_bias qref vss  rppd w=1u l=26u
-XMqref   qref  qref  vss   vss sg13_lv_nmos w=8u   l=0.4u  ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* quad replica under a resistor margin, so the quad sources sit near 0.25 V
+* whatever the threshold. It runs at 200 uA, because every template pulse
+* leaves some charge on the quad gates, which returns through lo_bias: at
+* 50 uA that lifted lo_bias by 3 mV over a pattern at slow_hot.
+XRmargin lo_bias qref vss  rppd w=4u l=26u
+XMqref   qref  qref  vss   vss sg13_lv_nmos w=32u  l=0.4u  ng=4  as=6.12p ad=5.44p ps=39.4u pd=36.2u
 XClo     lo_bias vss cap_cmim w=30u l=30u
 
 * ------------------------------------------------------------------------------
@@ -63,9 +65,10 @@ XMqa2    x_p   lo_n  dp    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.
 XMqb1    x_p   lo_p  dn    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
 XMqb2    x_n   lo_n  dn    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
 
-* template bias, 20 kohm against 0.4 pF of gate (corner near 20 MHz)
-XRlop    lo_p  lo_bias vss rppd w=0.5u l=38u
-XRlon    lo_n  lo_bias vss rppd w=0.5u l=38u
+* template bias, 5 kohm against about 1 pF on each gate node (corner near
+* 30 MHz), so the charge that each template pulse leaves settles within a symbol
+XRlop    lo_p  lo_bias vss rppd w=0.5u l=9.5u
+XRlon    lo_n  lo_bias vss rppd w=0.5u l=9.5u
 
 * ------------------------------------------------------------------------------
 * Dummy path

@@ -120,6 +120,22 @@ def test_sign_asymmetry_of_a_known_pattern():
         pattern.sign_asymmetry([0.1, 0.1], [1, 1])
 
 
+def test_even_share_of_a_known_mixture():
+    t = np.arange(0, 6e-9, 1e-12)
+    centres = [1e-9, 3e-9, 5e-9]
+    signs = [1, -1, 1]
+    template = sum(stimulus.gaussian_second_derivative(t - c, SIGMA) for c in centres)
+    odd = sum(s * stimulus.gaussian_second_derivative(t - c, SIGMA) for c, s in zip(centres, signs))
+    received = odd + 0.1 * template
+    assert pattern.even_share(t, received, template, centres, signs) == pytest.approx(10, rel=1e-6)
+    assert pattern.even_share(t, received, template, centres[::-1], signs[::-1]) \
+        == pytest.approx(10, rel=1e-6)
+    assert pattern.even_share(t, odd - 0.1 * template, template, centres, signs) \
+        == pytest.approx(-10, rel=1e-6)
+    with pytest.raises(pattern.MeasureError):
+        pattern.even_share(t, received, template, centres, [1, 1, 1])
+
+
 def test_spread_over_sample_times():
     t = np.linspace(0, 4e-9, 401)
     wave = 0.4 + 0.01 * (t > 2e-9) - 0.02 * (t > 3e-9)

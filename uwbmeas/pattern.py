@@ -96,6 +96,29 @@ def sign_asymmetry(outputs, signs):
     return float(100 * (positive.mean() / negative.mean() - 1))
 
 
+def even_share(t, received, template, centres, signs, half=0.2e-9, step=1e-12):
+    """Correlation of the sign-independent part of the received waveform over that of its
+    sign-following part, both against the mean template, in percent.
+
+    The waveforms are cut out around each symbol's centre. Positive and negative
+    symbols are averaged apart; half their sum is the even part, half their difference
+    the odd part. A held output of A(1 + e) for positive and A(1 - e) for negative
+    symbols follows from an even share e.
+    """
+    signs = np.asarray(signs, dtype=float)
+    if len(centres) != len(signs) or not np.any(signs > 0) or not np.any(signs < 0):
+        raise MeasureError("both signs are needed, with one centre for each symbol")
+    offsets = np.arange(-half, half + step / 2, step)
+    cut = lambda wave, c: sample(t, wave, c + offsets)
+    positive = np.mean([cut(received, c) for c, s in zip(centres, signs) if s > 0], axis=0)
+    negative = np.mean([cut(received, c) for c, s in zip(centres, signs) if s < 0], axis=0)
+    shape = np.mean([cut(template, c) for c in centres], axis=0)
+    odd = np.sum((positive - negative) * shape)
+    if odd == 0:
+        raise MeasureError("the received waveform does not correlate with the template")
+    return float(100 * np.sum((positive + negative) * shape) / odd)
+
+
 def spread(t, wave, times):
     """Largest less smallest value of a waveform over the given sample times."""
     values = sample(t, wave, times)

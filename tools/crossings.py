@@ -1,0 +1,88 @@
+# ==============================================================================
+# crossings.py    Block benches at the corner crossings, into doc/crossings.rst
+# ==============================================================================
+
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/receiver.toml"
+OUT = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.rst"
+
+CROSSINGS = {
+    "fast_hot_low": "ff, 1.08 V, 85 C, bcs passives and HBTs",
+    "slow_cold_bcs": "ss, 1.08 V, -40 C, bcs passives and HBTs",
+    "fast_cold_wcs": "ff, 1.32 V, -40 C, wcs passives and HBTs",
+}
+BENCHES = {
+    "frontend": "lna, transformer, splitter",
+    "noise": "lna, transformer, splitter",
+    "stability": "lna, transformer",
+    "template": "template_generator",
+    "core": "multiplier, integrator",
+    "cmfb": "multiplier, integrator",
+    "headroom": "template_generator, multiplier, integrator",
+}
+
+
+def simulate(bench, corner):
+    folder = OUT / f"{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    table = folder / "spec" / "table.md"
+    rows = []
+    if table.exists():
+        for line in table.read_text().splitlines()[2:]:
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if len(cells) == 8:
+                rows.append(cells)
+    return bench, corner, done.returncode, rows
+
+
+def rst(results):
+    lines = [
+        "=====================",
+        "Receiver at crossings",
+        "=====================",
+        "",
+        ".. This file is written by tools/crossings.py (make crossings); do not edit it.",
+        "",
+        "Each block's shortest benches were run once on the schematic at the crossings of",
+        "the corners that the specification's ranges allow, with",
+        f"``signoff sim {CONFIG} BENCH --corner CROSSING``. The crossings are listed below.",
+        "",
+    ]
+    lines += [f"* ``{name}``: {text}" for name, text in CROSSINGS.items()]
+    lines += ["", "Every row that the benches judge is given below, failures too.", "",
+              ".. list-table::", "   :header-rows: 1", "   :widths: 12 14 40 14 12 8 20", "",
+              "   * - Bench", "     - Crossing", "     - Row", "     - Limit", "     - Figure",
+              "     - Unit", "     - Status"]
+    for bench, corner, code, rows in results:
+        if not rows:
+            lines += [f"   * - {bench}", f"     - {corner}", "     - no row was judged",
+                      "     -", "     -", "     -", f"     - run failed (exit {code})"]
+        for row, limit, worst, unit, _, _, _, status in rows:
+            lines += [f"   * - {bench}", f"     - {corner}", f"     - {row}", f"     - {limit}",
+                      f"     - {worst}", f"     - {unit}", f"     - {status}"]
+    lines += ["", "The blocks of each bench are listed below.", ""]
+    lines += [f"* ``{bench}``: {cells}" for bench, cells in BENCHES.items()]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    jobs = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
+    workers = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda job: simulate(*job), jobs))
+    DOC.write_text(rst(results))
+    failed = [f"{bench} at {corner}" for bench, corner, code, rows in results if not rows]
+    print(f"wrote {DOC.relative_to(ROOT)}; {len(results) - len(failed)} of {len(results)} runs judged rows")
+    if failed:
+        sys.exit("no rows from: " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()
