@@ -199,6 +199,71 @@ triode edge. Longer switches (L of 0.3 and 0.4 um) brought typical to -6.7 and -
 but cut Q to 48.6 fC, and wider switches cut Q to 38 fC at slow_cold. The
 ``held_charge`` row stays open.
 
+3.11 Biases walking along the pattern
+-------------------------------------
+The held output fell from 113 to 89 mV over the first nine symbols at typical (bench
+``pattern``). Three biases were charged by every window and settled only over the
+pattern. The switch drivers returned about 70 uA of gate charge into vcas, which a PMOS
+diode above a fixed 150 uA sink cannot take back, so vcas rose from 0.23 to 0.42 V and
+the CMFB replica's switch carried the step into vload. The dummy gates were kicked from
+a clamp level that the 0.4 ns window could not restore, so the quad sources fell from
+0.745 to 0.600 V in hold. The dummy gates are now driven between the rails by one
+inverter from the window pin, and the vcas leg runs at 600 uA, where the drivers' charge
+moves it by about 11 mV and its diode restores it within a nanosecond. The walk is then
+0.25 % at typical and 1.14 % at slow_hot (bench ``pattern``, row ``pattern_walk``).
+
+3.12 Common mode left over from the previous symbol at slow_hot
+---------------------------------------------------------------
+With the biases static, slow_hot still walked by 3.4 %, from 64.6 mV on the first
+symbol to 62.5 mV. The x common mode dips about 0.17 V in every window, and two things
+kept it from returning to vcm. The 2/4 um transmission gates to vcm had not settled it
+within the 4 ns dump at 1.08 V, and the 100 uA vcm buffer's output resistance let the
+13 uA of common-mode charge returned on average pull vcm down by 10 mV. The gates to vcm
+are now 8/16 um and the buffer runs at 300 uA, so vcm moves by 1.1 mV over the pattern
+and the walk is 1.14 % (bench ``pattern``, slow_hot). The hold capacitors were trimmed to
+4.2 um to keep x under 350 fF (343 fF at slow_cold, bench ``core``).
+
+3.13 Template gates lifted by every pulse
+-----------------------------------------
+Each template pulse leaves a little charge on the quad gates, which returns through
+lo_bias. With 20 kohm gate resistors and a 50 uA quad replica, lo_p and lo_n rose by
+5 mV and lo_bias by 3 mV over a pattern at slow_hot. The gate resistors are now 5 kohm
+and the replica runs at 200 uA, and both settle within two symbols.
+
+3.14 Quad sized for matching and for steering
+---------------------------------------------
+At 80/0.4 um the quad mismatched by 1.81 % at slow_cold (bench ``mismatch``). 80/0.6 um
+gave 1.32 %, but its lower gm/Id needed more template swing and the correlation charge
+fell from 55.6 to 35.5 fC (bench ``core``, typical). 100/0.5 um gave 1.20 % and 44.3 fC.
+120/0.4 um gives 1.43 % at slow_cold and 1.15 % at typical and keeps 52 to 55 fC, and its
+extra drain capacitance is paid by smaller hold capacitors.
+
+3.15 Window drift, held charge and headroom
+-------------------------------------------
+The x common mode still moves across the window (row ``window_drift``) because the CMFB
+replica sees the RF current of the hold state. In the window the quad gates droop by
+about 0.12 V as the quad's channel charge forms (the gates are AC-coupled), the quad
+sources fall to about 0.22 V, and the RF devices leave saturation and carry 0.6 mA
+instead of the 1.1 mA of the hold state. Three further attempts are recorded with their
+figures from bench ``core``.
+
+1. A quad reference 0.12 V higher gave the RF devices more drain voltage. Drift fell to
+   17 mV at typical, but the slow corners lost their output (21 and 14 mV held at
+   slow_hot and slow_cold), because the quad sources in hold were then too close to the
+   gates.
+2. A CMFB load copy of 1/6.7 instead of 1/8 brought typical to -16 mV and fast_cold to
+   136 mV, and the slow corners again lost most of their output.
+3. The dummy switches broke about 75 ps after the x switches made, so the loads lagged
+   the quad. A three times wider window inverter (kept) and, in a trial, an nmos
+   pull-up on the dummy-switch gates with a stronger x-switch pull-up (not kept) brought
+   the edges together, but in a single-symbol transient at typical the common mode
+   still rose by about 70 mV after the window, from the x-switch gates' coupling.
+
+The rows ``window_drift``, ``held_charge`` and ``headroom`` stay open with their figures.
+A tail-defined RF current would make the window's common-mode current independent of
+the quad's state, but the stack of tail, RF device, quad, switch and load has no room at
+1.08 V, so it is not built.
+
 4 Whole receiver
 ================
 
