@@ -24,6 +24,7 @@ BENCHES = {
     "template": "template_generator",
     "core": "multiplier, integrator",
     "cmfb": "multiplier, integrator",
+    "hold": "multiplier, integrator",
     "headroom": "template_generator, multiplier, integrator",
 }
 
