@@ -9,8 +9,8 @@ Vsplit   vdd_split 0         {vdd}
 Iib_lna  vdd_lna   ib_lna    50u
 Iib_spl  vdd_split ib_split  50u
 
-Xlna     rf_in     col       feed      base      ib_lna    vdd_lna   0         lna
-Xtx      col       vdd_lna   base      feed      0         transformer
+Xlna     rf_in     col       tap       feed      base      ib_lna    vdd_lna   0         lna
+Xtx      col       tap       base      feed      0         transformer
 Xsplit   col       rf_p      rf_n      ib_split  vdd_split 0         splitter
 
 * Multiplier and integrator as the load, in hold (window low, dump high)

@@ -14,8 +14,8 @@ Iib_spl  vdd       ib_split  50u
 Vsource  emf       0         dc 0 ac 1
 Rsource  emf       rf_in     50
 
-Xlna     rf_in     col       feed      base      ib_lna    vdd       0         lna
-Xtx      col       vdd       base      feed      0         transformer
+Xlna     rf_in     col       tap       feed      base      ib_lna    vdd       0         lna
+Xtx      col       tap       base      feed      0         transformer
 Xsplit   col       rf_p      rf_n      ib_split  vdd       0         splitter
 
 * Multiplier and integrator as the load, in hold (window low, dump high)

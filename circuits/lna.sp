@@ -2,10 +2,10 @@
 * lna.sp    Transformer-feedback npn13G2 input stage
 * ==============================================================================
 *
-* The transformer is a separate cell. Its primary runs from out to vdd and its
+* The transformer is a separate cell. Its primary runs from out to tap and its
 * secondary from base to feed, dotted ends at out and base.
 
-.subckt lna rf_in out feed base ibias vdd vss
+.subckt lna rf_in out tap feed base ibias vdd vss
 
 * input coupling and base feed
 XCin     rf_in    feed     cap_cmim w=89.4u l=89.4u                ; 12 pF, under 5 ohm at 3.1 GHz
@@ -16,6 +16,12 @@ XCpad    rf_in    vss      cap_cmim w=6.7u l=6.7u                  ; 67 fF, turn
 * The shunt resistor costs about 0.2 dB in band. It is placed because the
 * input is almost purely reactive below 2 GHz while the resistive collector
 * load keeps the gain up there, which otherwise takes mu below 1 near 0.7 GHz.
+
+* primary damping
+* The resistor at the primary's vdd tap carries the collector current. It keeps
+* the collector load resistive, which holds the input resistance flat against
+* the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1.
+XRdamp   tap      vdd      vss      rppd w=40u l=3.5u              ; about 25 ohm, 0.16 V at 6.4 mA
 
 * input devices
 * Five Nx=10 devices instead of one Nx=4 to 8 device, so that the emitter

@@ -9,24 +9,18 @@
 * windings
 * The dotted ends are prim_a and sec_a. The series resistors set Q = q at fq.
 Lprim    prim_a   prim_x   {lp}
-Rprim    prim_x   prim_y   {6.2832*fq*lp/q}
+Rprim    prim_x   prim_b   {6.2832*fq*lp/q}
 Lsec     sec_a    sec_x    {ls}
 Rsec     sec_x    sec_b    {6.2832*fq*ls/q}
 Kwind    Lprim    Lsec     {k}
 
-* primary damping
-* The resistor sits at the vdd tap and carries the collector current. It keeps
-* the collector load resistive, which holds the input resistance flat against
-* the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1.
-XRdamp   prim_y   prim_b   sub      rppd w=40u l=3.5u              ; about 25 ohm, 0.15 V at 6 mA
-
 * interwinding capacitance
 Cwind_a  prim_a   sec_a    {cwind}
-Cwind_b  prim_y   sec_b    {cwind}
+Cwind_b  prim_b   sec_b    {cwind}
 
 * substrate capacitance
 Cpsub_a  prim_a   sub      {cpsub}
-Cpsub_b  prim_y   sub      {cpsub}
+Cpsub_b  prim_b   sub      {cpsub}
 Cssub_a  sec_a    sub      {cssub}
 Cssub_b  sec_b    sub      {cssub}
 
