@@ -14,7 +14,7 @@ Iib_spl  vdd       ib_split  50u
 Vsource  emf       0         dc 0 ac 1
 Rsource  emf       rf_in     50
 
-Xlna     rf_in     col       tap       feed      base      ib_lna    vdd       0         lna
+Xlna     rf_in     col       tap       feed      base      ib_lna    ib_split  vdd       0         lna
 Xtx      col       tap       base      feed      0         transformer
 Xsplit   col       rf_p      rf_n      ib_split  vdd       0         splitter
 

@@ -7,7 +7,7 @@
 Vdd      vdd       0         {vdd}
 Iib      vdd       ibias     50u
 
-Xlna     rf_in     col       tap       feed      base      ibias     vdd       0         lna
+Xlna     rf_in     col       tap       feed      base      ibias     vdd       vdd       0         lna
 Xtx      col       tap       base      feed      0         transformer
 
 * The lna input is AC-coupled inside the cell, so port 1 sits on rf_in

@@ -5,23 +5,25 @@
 * The transformer is a separate cell. Its primary runs from out to tap and its
 * secondary from base to feed, dotted ends at out and base.
 
-.subckt lna rf_in out tap feed base ibias vdd vss
+.subckt lna rf_in out tap feed base ibias iptat vdd vss
 
 * input coupling and base feed
 XCin     rf_in    feed     cap_cmim w=89.4u l=89.4u                ; 12 pF, under 5 ohm at 3.1 GHz
-XRsh     rf_in    vss      vss      rppd w=1u l=3.6u               ; 1 kohm, see below
+XRsh     rf_in    vss      vss      rsil w=0.5u l=22u              ; 310 ohm, see below
 XRb      nbias    feed     vss      rppd w=0.5u l=5u               ; 2.6 kohm, adds about 0.1 dB of noise
-XCpad    rf_in    vss      cap_cmim w=6.7u l=6.7u                  ; 67 fF, turns the high band of the input back to 50 ohm
 
-* The shunt resistor costs about 0.2 dB in band. It is placed because the
-* input is almost purely reactive below 2 GHz while the resistive collector
-* load keeps the gain up there, which otherwise takes mu below 1 near 0.7 GHz.
+* The input loop carries no capacitor beyond the devices' own, because every
+* femtofarad at the base lowers the high-band gain in front of the splitter's
+* noise. The match then leans on the shunt resistor, which adds the real part
+* that the narrower input resonance lacks near 3.1 GHz and keeps mu above 1 at
+* low frequency. It costs about 7 % of the added noise at 10.6 GHz.
 
 * primary damping
 * The resistor at the primary's vdd tap carries the collector current. It keeps
 * the collector load resistive, which holds the input resistance flat against
-* the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1.
-XRdamp   tap      vdd      vss      rppd w=40u l=3.5u              ; about 25 ohm, 0.16 V at 6.4 mA
+* the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1. Its
+* rsil spread (21 to 41 ohm over the corners) is part of the match budget.
+XRdamp   tap      vdd      vss      rsil w=10u l=44u               ; 31 ohm, 0.19 V at 6 mA
 
 * input devices
 * Five Nx=10 devices instead of one Nx=4 to 8 device, so that the emitter
@@ -33,13 +35,30 @@ XQ2      out      base     vss      vss      npn13G2 Nx=10         ; 1.2 mA each
 XQ3      out      base     vss      vss      npn13G2 Nx=10         ; 1.2 mA each
 XQ4      out      base     vss      vss      npn13G2 Nx=10         ; 1.2 mA each
 XQ5      out      base     vss      vss      npn13G2 Nx=10         ; 1.2 mA each
-XCbe     base     vss      cap_cmim w=17.9u l=17.9u                ; 0.48 pF, rest of the input capacitance for the match
 
-* bias mirror, ibias folded up to vdd
-XMn1     ibias    ibias    vss      vss      sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=11.36u pd=11.36u           ; ibias at 0.4 to 0.5 V
-XMn2     pgate    ibias    vss      vss      sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=11.36u pd=11.36u           ; 1:1
-XMp1     pgate    pgate    vdd      vdd      sg13_lv_pmos w=60u l=0.5u ng=12 as=20.4p ad=20.4p ps=82.2u pd=82.2u         ; wide for low saturation voltage
-XMp2     nbias    pgate    vdd      vdd      sg13_lv_pmos w=145u l=0.5u ng=29 as=49.3p ad=49.3p ps=198.65u pd=198.65u    ; 29:12, 120 uA
+* ------------------------------------------------------------------------------
+* PTAT bias
+* ------------------------------------------------------------------------------
+
+* Two Widlar stages in cascade, each with no loop of its own, so the cell has
+* one operating point and needs no start-up. Each stage gives VT ln(8 Iin/Iout)
+* over its resistor. The second stage is fed from the first, whose own PTAT
+* slope makes the second's close to proportional to absolute temperature. The
+* resistors are rppd because the rsil coefficient of 3100 ppm/K cancels the VT
+* slope.
+XQa1     ibias    ibias    vss      vss      npn13G2 Nx=1          ; 50 uA from the bench
+XQb1     pdiode1  ibias    emit1    vss      npn13G2 Nx=8
+XRptat1  emit1    vss      vss      rppd w=1u l=8u                 ; 2 kohm, 32 uA at 27 C
+XMp1     pdiode1  pdiode1  vdd      vdd      sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=54.8u pd=54.8u            ; 0.8 uA/um
+XMp2     qa2      pdiode1  vdd      vdd      sg13_lv_pmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=54.8u pd=54.8u            ; 1:1
+XQa2     qa2      qa2      vss      vss      npn13G2 Nx=1
+XQb2     pdiode2  qa2      emit2    vss      npn13G2 Nx=8
+XRptat2  emit2    vss      vss      rppd w=1u l=12u                ; 3 kohm, 21 uA at 27 C
+XMp3     pdiode2  pdiode2  vdd      vdd      sg13_lv_pmos w=25u l=1u ng=5 as=8.5p ad=8.5p ps=34.25u pd=34.25u            ; 0.8 uA/um
+
+* outputs
+XMp4     nbias    pdiode2  vdd      vdd      sg13_lv_pmos w=150u l=1u ng=30 as=51p ad=51p ps=205.5u pd=205.5u            ; 6:1, 128 uA at 27 C
+XMp5     iptat    pdiode2  vdd      vdd      sg13_lv_pmos w=60u l=1u ng=12 as=20.4p ad=20.4p ps=82.2u pd=82.2u           ; 12:5, splitter share
 
 * diode reference
 * XR2 drops the diode's base current times 50 Rb, so the base current of the

@@ -16,7 +16,7 @@ Xbias    iref     ib_lna   ib_split ib_tmpl  ib_mult  ib_int   vdd      vss     
 
 * The LNA inverts. The splitter's outputs are taken in this order so that a
 * positive pulse at rf_in leaves out_p above out_n.
-Xlna     rf_in    lna_out  lna_tap  lna_feed lna_base ib_lna   vdd      vss      lna
+Xlna     rf_in    lna_out  lna_tap  lna_feed lna_base ib_lna   ib_split vdd      vss      lna
 Xtx      lna_out  lna_tap  lna_base lna_feed vss      transformer
 Xsplit   lna_out  rf_n     rf_p     ib_split vdd      vss      splitter
 
