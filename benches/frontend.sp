@@ -9,6 +9,7 @@ Vsplit   vdd_split 0         {vdd}
 Iib_lna  vdd_lna   ib_lna    50u
 Iib_spl  vdd_split ib_split  50u
 
+* The LNA sources its PTAT share of the splitter bias from vdd_lna.
 Xlna     rf_in     col       tap       feed      base      ib_lna    ib_split  vdd_lna   0         lna
 Xtx      col       tap       base      feed      0         transformer
 Xsplit   col       rf_p      rf_n      ib_split  vdd_split 0         splitter

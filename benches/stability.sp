@@ -7,6 +7,7 @@
 Vdd      vdd       0         {vdd}
 Iib      vdd       ibias     50u
 
+* The PTAT share for the splitter is parked at vdd.
 Xlna     rf_in     col       tap       feed      base      ibias     vdd       vdd       0         lna
 Xtx      col       tap       base      feed      0         transformer
 

@@ -22,7 +22,7 @@ XRb      nbias    feed     vss      rppd w=0.5u l=5u               ; 2.6 kohm, a
 * The resistor at the primary's vdd tap carries the collector current. It keeps
 * the collector load resistive, which holds the input resistance flat against
 * the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1. Its
-* rsil spread (21 to 41 ohm over the corners) is part of the match budget.
+* rsil spread (21 to 42 ohm over the corners) is part of the match budget.
 XRdamp   tap      vdd      vss      rsil w=10u l=44u               ; 31 ohm, 0.19 V at 6 mA
 
 * input devices
@@ -45,7 +45,8 @@ XQ5      out      base     vss      vss      npn13G2 Nx=10         ; 1.2 mA each
 * over its resistor. The second stage is fed from the first, whose own PTAT
 * slope makes the second's close to proportional to absolute temperature. The
 * resistors are rppd because the rsil coefficient of 3100 ppm/K cancels the VT
-* slope.
+* slope. Note that ibias sits one VBE up, which leaves the bias block's PMOS
+* output 0.24 V at slow_cold.
 XQa1     ibias    ibias    vss      vss      npn13G2 Nx=1          ; 50 uA from the bench
 XQb1     pdiode1  ibias    emit1    vss      npn13G2 Nx=8
 XRptat1  emit1    vss      vss      rppd w=1u l=8u                 ; 2 kohm, 32 uA at 27 C
@@ -57,12 +58,14 @@ XRptat2  emit2    vss      vss      rppd w=1u l=12u                ; 3 kohm, 21 
 XMp3     pdiode2  pdiode2  vdd      vdd      sg13_lv_pmos w=25u l=1u ng=5 as=8.5p ad=8.5p ps=34.25u pd=34.25u            ; 0.8 uA/um
 
 * outputs
-XMp4     nbias    pdiode2  vdd      vdd      sg13_lv_pmos w=150u l=1u ng=30 as=51p ad=51p ps=205.5u pd=205.5u            ; 6:1, 128 uA at 27 C
-XMp5     iptat    pdiode2  vdd      vdd      sg13_lv_pmos w=60u l=1u ng=12 as=20.4p ad=20.4p ps=82.2u pd=82.2u           ; 12:5, splitter share
+XMp4     nbias    pdiode2  vdd      vdd      sg13_lv_pmos w=150u l=1u ng=30 as=51p ad=51p ps=205.5u pd=205.5u            ; 6:1, 125 uA at 27 C
+XMp5     iptat    pdiode2  vdd      vdd      sg13_lv_pmos w=60u l=1u ng=12 as=20.4p ad=20.4p ps=82.2u pd=82.2u           ; 12:5, 52 uA to the splitter at 27 C
 
 * diode reference
 * XR2 drops the diode's base current times 50 Rb, so the base current of the
-* core in XRb is cancelled and the 50:1 area ratio holds over beta.
+* core in XRb is cancelled and the 50:1 area ratio holds over beta. The core's
+* base current still comes out of XMp4, so the core carries 1/(1 + 50/beta) of
+* the ratio, about 8 % less at slow_hot than at typical.
 XQ6      nbias    qbase    vss      vss      npn13G2 Nx=1          ; 1/50 of the core at equal current density
 XR2      nbias    qbase    vss      rppd w=0.5u l=250u             ; 50 x XRb
 XCdec    nbias    vss      cap_cmim w=30u l=30u                    ; 1.35 pF, AC ground for XRb

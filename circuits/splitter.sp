@@ -17,6 +17,8 @@ XRf      in       gate_n   vss      rppd w=0.5u l=19u              ; about 10 ko
 XCf      gate_n   vss      cap_cmim w=25.8u l=25.8u                ; 1 pF, corner near 16 MHz
 
 * tail mirror
+* ibias takes the bench's 50 uA and the LNA's PTAT share of about 50 uA, so the
+* tail rises about half as fast as absolute temperature.
 XM3      ibias    ibias    vss      vss      sg13_lv_nmos w=24u l=0.5u ng=6 as=8.16p ad=8.16p ps=34.08u pd=34.08u         ; 100 uA
 XM4      tail     ibias    vss      vss      sg13_lv_nmos w=1240u l=0.5u ng=310 as=210.8p ad=210.8p ps=1562.4u pd=1562.4u   ; 52:1, 5.2 mA, wide for VDSAT under 0.18 V
 
