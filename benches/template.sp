@@ -95,6 +95,8 @@ let peak_diff_mv    = peak * 1000
 let cm_up           = abs(cm_high - cm_rest)
 let cm_down         = abs(cm_low - cm_rest)
 let cm_excursion_mv = (cm_up + cm_down + abs(cm_up - cm_down)) * 500
+let lobe_start_ps   = (t_zero_a - t_clk) * 1e12
+let lobe_end_ps     = (t_zero_b - t_clk) * 1e12
 let lobe_width_ps   = (t_zero_b - t_zero_a) * 1e12
 let sidelobe_ratio  = (abs(lobe_a) + abs(lobe_b) + abs(abs(lobe_a) - abs(lobe_b))) / (2 * peak)
 let latency_ps      = (t_peak - t_clk) * 1e12
@@ -104,6 +106,8 @@ let falling_edge_mv = (abs(fall_high) + abs(fall_low) + abs(abs(fall_high) - abs
 
 echo peak_diff_mv = $&peak_diff_mv
 echo cm_excursion_mv = $&cm_excursion_mv
+echo lobe_start_ps = $&lobe_start_ps
+echo lobe_end_ps = $&lobe_end_ps
 echo lobe_width_ps = $&lobe_width_ps
 echo sidelobe_ratio = $&sidelobe_ratio
 echo latency_ps = $&latency_ps

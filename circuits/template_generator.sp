@@ -64,20 +64,20 @@ XMNB out stop    vss vss template_nmos w={wn}
 * sensing inverter is NMOS-heavy to hold its trip point up at the slow
 * corners, where the PMOS is weakest, and its output snaps the slow node
 * down through the regenerative pull-down. That pull-down is gated by the
-* input, so precharge never fights it.
-.subckt template_starved in out nbias vdd vss side=2u
+* input, so precharge never fights it. The output is the falling tap edge
+* after two inverters, because every inverter in this path adds its own
+* delay mismatch.
+.subckt template_starved in out_b nbias vdd vss side=2u
 XMP  slow in    vdd   vdd template_pmos w=3u            $ precharge within a few ns
-XMN  slow in    mid   vss template_nmos w=6u            $ switch, well above the mirrored current
-XMS  mid  nbias vss   vss template_nmos w=16u l=0.5u    $ 8 x ibias, long for output resistance
+XMN  slow in    mid   vss template_nmos w=12u           $ switch, keeps the mirror saturated
+XMS  mid  nbias vss   vss template_nmos w=32u l=1u      $ 8 x ibias, 32 um2 for 0.7 mV of threshold mismatch
 XMF  slow sense snap  vss template_nmos w=6u            $ regenerative pull-down
 XMG  snap in    vss   vss template_nmos w=6u            $ opens the feedback at precharge
 XCR  slow vss cap_cmim w={side} l={side}
-XIS  slow    sense   vdd vss template_inverter wn=3u   wp=2u    $ light load on the ramp
-XIB  sense   sense_b vdd vss template_inverter wn=1.5u wp=3u
-XIO  sense_b out     vdd vss template_inverter wn=4u   wp=8u    $ drives one tap buffer
+XIS  slow    sense   vdd vss template_inverter wn=6u   wp=4u      $ trip point mismatch against the ramp
+XIB  sense   out_b   vdd vss template_inverter wn=5.4u wp=10.8u   $ drives one tap buffer
 Cwire_sl slow    vss 1f
 Cwire_se sense   vss 1f
-Cwire_sb sense_b vss 1f
 .ends template_starved
 
 * ------------------------------------------------------------------------------
@@ -89,8 +89,7 @@ Cwire_sb sense_b vss 1f
 * between the copies shows directly as common-mode excursion at the quad
 * gates. The pass gate is sized for equal delay at every corner run, and
 * size scales the whole buffer with its load.
-.subckt template_tap tap true complement vdd vss size=8
-XQ1 tap          tap_b        vdd vss template_inverter wn={1u*size}    wp={2u*size}
+.subckt template_tap tap_b true complement vdd vss size=8
 XQ2 tap_b        tap_buf      vdd vss template_inverter wn={2.5u*size}  wp={5u*size}
 XIA tap_buf      mid_t        vdd vss template_inverter wn={2u*size}    wp={4u*size}
 XIB mid_t        true         vdd vss template_inverter wn={5u*size}    wp={10u*size}
@@ -98,7 +97,6 @@ XTG tap_buf      mid_c        vdd vss template_pass     wn={1.9u*size}  wp={3.8u
 XIC mid_c        complement   vdd vss template_inverter wn={5u*size}    wp={10u*size}
 XKT true         complement   vdd vss template_inverter wn={1u*size}    wp={2u*size}
 XKC complement   true         vdd vss template_inverter wn={1u*size}    wp={2u*size}
-Cwire_tb tap_b      vss {1f*size}
 Cwire_bf tap_buf    vss {1f*size}
 Cwire_mc mid_c      vss {1f*size}
 Cwire_mt mid_t      vss {1f*size}
@@ -113,57 +111,59 @@ Cwire_c  complement vss {3f*size}
 .subckt template_generator clk lo_p lo_n ibias vdd vss
 
 * Bias
-XMB ibias ibias vss vss sg13_lv_nmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u    $ diode, 0.51 to 0.62 V
+XMB ibias ibias vss vss sg13_lv_nmos w=4u  l=1u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ diode at the mirrors' length, 2 mV of threshold mismatch
 XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
 
 * Input sharpening
 XIN0 clk   clk_b  vdd vss template_inverter wn=2u wp=4u     $ light load on the 100 ohm clock source
 XIN1 clk_b launch vdd vss template_inverter wn=6u wp=12u    $ drives four starved stages
 
-* Parallel starved stages, one capacitor step of 28 fF per tau. The fixed
+* Parallel starved stages, one capacitor step of 37 fF per tau. The fixed
 * delay of the switch and the sensing inverters is common to every tap, so
 * the spacing is set mainly by the mirrored current and the steps.
 XS0 launch tap0 ibias vdd vss template_starved side=2u       $ 6 fF
-XS1 launch tap1 ibias vdd vss template_starved side=4.76u    $ 34 fF
-XS2 launch tap2 ibias vdd vss template_starved side=6.43u    $ 62 fF
-XS3 launch tap3 ibias vdd vss template_starved side=7.75u    $ 90 fF
+XS1 launch tap1 ibias vdd vss template_starved side=5.35u    $ 43 fF
+XS2 launch tap2 ibias vdd vss template_starved side=7.3u     $ 80 fF
+XS3 launch tap3 ibias vdd vss template_starved side=8.83u    $ 117 fF
 
 * The end taps carry one unit each and the inner taps three, but the end
 * buffers are two thirds of the inner size, because their narrower devices
 * would otherwise lag. The dummies give the end taps the input load of the
 * inner ones.
-XB0 tap0 true0 complement0 vdd vss template_tap size=5.25
-XB1 tap1 true1 complement1 vdd vss template_tap size=7.9
-XB2 tap2 true2 complement2 vdd vss template_tap size=7.9
-XB3 tap3 true3 complement3 vdd vss template_tap size=5.25
-XD0 tap0 dummy0 vdd vss template_inverter wn=2.65u wp=5.3u
-XD3 tap3 dummy3 vdd vss template_inverter wn=2.65u wp=5.3u
+XB0 tap0 true0 complement0 vdd vss template_tap size=7.1
+XB1 tap1 true1 complement1 vdd vss template_tap size=10.7
+XB2 tap2 true2 complement2 vdd vss template_tap size=10.7
+XB3 tap3 true3 complement3 vdd vss template_tap size=7.1
+XD0 tap0 dummy0 vdd vss template_inverter wn=8.9u wp=18u
+XD3 tap3 dummy3 vdd vss template_inverter wn=8.9u wp=18u
 
 * A NOR input is heavier than a NAND input. These dummies give each true
 * and complement pair the same load, so that their edges stay aligned.
-XL0 true0       load0 vdd vss template_inverter wn=6u wp=18.7u
-XL1 true1       load1 vdd vss template_inverter wn=6u wp=17.8u
-XL2 complement2 load2 vdd vss template_inverter wn=6u wp=17.8u
-XL3 complement3 load3 vdd vss template_inverter wn=6u wp=18.7u
+XL0 true0       load0 vdd vss template_inverter wn=8.1u wp=25.2u
+XL1 true1       load1 vdd vss template_inverter wn=8.1u wp=24u
+XL2 complement2 load2 vdd vss template_inverter wn=8.1u wp=24u
+XL3 complement3 load3 vdd vss template_inverter wn=8.1u wp=25.2u
 
-* Combining drivers, about 150 ohm into 108 fF per unit weight (time
-* constant near 10 ps at the quad gates)
-XAD true0       complement1 drive_a_down vdd vss template_nand_driver wn=29.9u wp=29.9u
-XAU complement0 true1       drive_a_up   vdd vss template_nor_driver  wn=19u wp=65.3u
-XBD true1       complement2 drive_b_down vdd vss template_nand_driver wn=59.8u wp=59.8u
-XBU complement1 true2       drive_b_up   vdd vss template_nor_driver  wn=38.1u wp=130.6u
-XCD true2       complement3 drive_c_down vdd vss template_nand_driver wn=29.9u wp=29.9u
-XCU complement2 true3       drive_c_up   vdd vss template_nor_driver  wn=19u wp=65.3u
+* Combining drivers, about 110 ohm into 108 fF per unit weight. The quad
+* at 80/0.6 um puts about 0.65 pF on each template node, and at slow_hot
+* the pulses only reach full swing with the drivers and the tap buffers
+* 1.35 times the size that served the 0.4 pF quad.
+XAD true0       complement1 drive_a_down vdd vss template_nand_driver wn=40.4u wp=40.4u
+XAU complement0 true1       drive_a_up   vdd vss template_nor_driver  wn=25.7u wp=88.2u
+XBD true1       complement2 drive_b_down vdd vss template_nand_driver wn=80.7u wp=80.7u
+XBU complement1 true2       drive_b_up   vdd vss template_nor_driver  wn=51.4u wp=176u
+XCD true2       complement3 drive_c_down vdd vss template_nand_driver wn=40.4u wp=40.4u
+XCU complement2 true3       drive_c_up   vdd vss template_nor_driver  wn=25.7u wp=88.2u
 
 * Cross-coupled pairs at an eighth of the driver strength hold each up and
 * down output together, because any skew between them appears directly as
 * common mode at the quad gates.
-XKAU drive_a_down drive_a_up   vdd vss template_inverter wn=3.4u wp=6.8u
-XKAD drive_a_up   drive_a_down vdd vss template_inverter wn=3.4u wp=6.8u
-XKBU drive_b_down drive_b_up   vdd vss template_inverter wn=6.8u wp=13.6u
-XKBD drive_b_up   drive_b_down vdd vss template_inverter wn=6.8u wp=13.6u
-XKCU drive_c_down drive_c_up   vdd vss template_inverter wn=3.4u wp=6.8u
-XKCD drive_c_up   drive_c_down vdd vss template_inverter wn=3.4u wp=6.8u
+XKAU drive_a_down drive_a_up   vdd vss template_inverter wn=4.6u wp=9.2u
+XKAD drive_a_up   drive_a_down vdd vss template_inverter wn=4.6u wp=9.2u
+XKBU drive_b_down drive_b_up   vdd vss template_inverter wn=9.2u wp=18.4u
+XKBD drive_b_up   drive_b_down vdd vss template_inverter wn=9.2u wp=18.4u
+XKCU drive_c_down drive_c_up   vdd vss template_inverter wn=4.6u wp=9.2u
+XKCD drive_c_up   drive_c_down vdd vss template_inverter wn=4.6u wp=9.2u
 
 * Summing capacitors, weights -1 +2 -1 on lo_p and the opposite on lo_n.
 * Every up plate is 7 % larger than its down plate, because the quad's gate
