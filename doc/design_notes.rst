@@ -126,6 +126,84 @@ keepers were trimmed to 1.15 mA at typical.
 ``meas ... when diff=peak`` failed whenever the peak fell exactly on a time point. The
 bench now uses ``max_at``.
 
+2.8 Template below 300 mV with the longer quad
+----------------------------------------------
+With the quad at 80/0.6 um each template node carries about 0.65 pF (an AC probe at
+lo_p with the window open, 0.64 to 0.68 pF over the corners), and the peak fell to
+263 mV at slow_hot (bench ``template``). There the tap buffers gave 60 to 70 ps edges
+against taps 67 ps apart, so the combining drivers only reached half swing and every
+lobe was a triangle. Two inverters per tap were removed, and the tap buffers, load
+dummies, drivers and their cross-coupled pairs were made 1.35 times larger. The peak is
+312 mV at slow_hot, at 1.49 mA of supply current at typical. Halving the drivers
+instead gave 201 mV. Removing the cross-coupled pairs gave 414 mV at slow_hot but
+29 to 32 mV of common mode, and smaller pairs (half strength) gave 354 mV with 22 mV.
+
+2.9 Tap delays spread by mismatch
+---------------------------------
+Fixed-seed mismatch runs of the template loaded by the quad, with one group of devices
+drawing at a time (10 samples, slow_hot), traced the spread of the tap edges to the
+sensing inverters (2 to 6 ps at one sigma), the starved stages' mirror and switch
+(0.7 to 2.2 ps, growing with the capacitor) and the bias diode with the input
+inverters (about 2 ps, common to every tap). The tap buffers left the tap edges alone
+but moved the main lobe's width by 5 ps. The mirrors went from 16/0.5 um to 32/1 um
+with the diode at 4/1 um, the switch was doubled so that the mirror stays saturated,
+and the first sensing inverter went to 6/4 um. The two inverters that were removed
+(note 2.8) were the smallest in the path. Because the saturated mirror raised the
+current, tau fell from 54 to 41 ps at typical, and the capacitor step went from 28 to
+37 fF. The same run then gave 0.6 to 0.9 ps from the starved stages and 2.0 to 3.4 ps
+from the sensing inverters.
+
+The whole generator is still far from 2 ps per tap. A 20-sample run of bench
+``template`` gives the one-sigma spreads below, with the smallest peak of any sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - leading crossing (ps)
+     - trailing crossing (ps)
+     - width (ps)
+     - smallest peak (mV)
+     - largest common mode (mV)
+   * - typical
+     - 4.1
+     - 6.1
+     - 7.6
+     - 372
+     - 26.9
+   * - slow_hot
+     - 6.4
+     - 8.9
+     - 11.1
+     - 190
+     - 29.8
+   * - slow_cold
+     - 5.3
+     - 8.4
+     - 10.1
+     - 286
+     - 30.7
+   * - fast_cold
+     - 2.8
+     - 4.3
+     - 5.0
+     - 546
+     - 52.1
+
+At slow_hot the peak follows the main lobe's width (190 mV at 61 ps, 419 mV at 105 ps),
+because the lobe is still limited by the driver edges there, and 8 of 20 samples fall
+below 300 mV.
+
+2.10 Common mode at fast_cold
+-----------------------------
+The common-mode excursion is 38 mV at fast_cold against 13 to 18 mV at the other
+corners (bench ``template``). It peaks at the main lobe's two zero crossings, where the
+differential template slews fastest, while the down and up drivers of each pulse
+cross half supply within 1 ps of each other. Wider NOR pull-downs aligned the pulse
+ends at slow_hot (16.6 mV there) but left fast_cold at 35.6 mV, so they were not kept.
+At the ff, 1.08 V, 85 C crossing the common mode is 40.6 mV and the peak 266 mV, with the
+template's rest level at 0.50 V instead of 0.60 V.
+
 3 Multiplier and integrator
 ===========================
 
