@@ -57,9 +57,10 @@ XRsn     srn   vss   vss   rsil w=2u l=1.5u
 * Quad
 * ------------------------------------------------------------------------------
 
-* 32 um2 each and L = 0.4 um, for matching and for low DIBL, which would
-* otherwise bleed the held difference through the quad while the window is
-* open; separate instances for independent draws, placed common-centroid
+* 48 um2 each for 1.5 % current mismatch at slow_cold; L = 0.4 um keeps the
+* gm/Id that steers with the template's swing, where a longer device lost a
+* third of the charge. Separate instances for independent draws, placed
+* common-centroid
 XMqa1    x_n   lo_p  dp    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
 XMqa2    x_p   lo_n  dp    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
 XMqb1    x_p   lo_p  dn    vss sg13_lv_nmos w=120u l=0.4u  ng=12 as=22.8p ad=20.5p ps=144u  pd=136u
