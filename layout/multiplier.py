@@ -1,0 +1,516 @@
+# ==============================================================================
+# multiplier.py    Layout of the Gilbert multiplier from SG13_dev PCells
+# ==============================================================================
+
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuits", "multiplier.sp")
+OUTPUT = os.path.join(ROOT, "build", "gds", "multiplier.gds")
+
+# ------------------------------------------------------------------------------
+# Layout, layers and schematic sizes
+# ------------------------------------------------------------------------------
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("multiplier")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
+    "Metal4.text": (50, 25), "TopMetal1.text": (126, 25),
+}
+L = {name: ly.layer(*number) for name, number in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def read_sizes(path):
+    sizes = {}
+    for line in open(path):
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        params = dict(word.split("=") for word in words if "=" in word)
+        sizes[words[0]] = {key: float(value.rstrip("u")) for key, value in params.items()
+                           if key in ("w", "l", "ng")}
+    return sizes
+
+
+SIZE = read_sizes(SCHEMATIC)
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+
+def box(layer, x1, y1, x2, y2, cell=None):
+    (cell or top).shapes(L[layer]).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(layer, y, x1, x2, width):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(x, y, lo, hi):
+    # stacked single cuts; 0.4 um pads meet the minimum metal area
+    for level in range(lo, hi):
+        box(CUTS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(lo, hi + 1):
+        box(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(text, layer, x, y):
+    top.shapes(L[layer + ".text"]).insert(pya.DText(text, x, y))
+
+
+def drop(x, y_from, level, y_to, width=0.3):
+    # Metal2 from a terminal at y_from to a Metal3 track at y_to
+    if level == 1:
+        via(x, y_from, 1, 2)
+    vwire("Metal2", x, min(y_from, y_to), max(y_from, y_to), width)
+    via(x, y_to, 2, 3)
+
+
+def track(y, x1, x2, width=0.6):
+    hwire("Metal3", y, x1, x2, width)
+
+
+def column(x, y1, y2, width=0.6):
+    vwire("Metal4", x, min(y1, y2) - 0.2, max(y1, y2) + 0.2, width)
+    via(x, y1, 3, 4)
+    via(x, y2, 3, 4)
+
+
+def ring(x1, y1, x2, y2, width=0.5, ptap=True):
+    # tap ring of Activ and Metal1, contacts every 0.34 um
+    for bx in [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+               (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]:
+        box("Activ", *bx)
+        box("Metal1", *bx)
+        if ptap:
+            box("pSD", bx[0] - 0.03, bx[1] - 0.03, bx[2] + 0.03, bx[3] + 0.03)
+    offset = 0.5 * (width - 0.16)
+    count = int((x2 - x1 - 2 * offset - 0.16) / 0.34) + 1
+    for i in range(count):
+        cx = x1 + offset + i * 0.34
+        box("Cont", cx, y1 + offset, cx + 0.16, y1 + offset + 0.16)
+        box("Cont", cx, y2 - offset - 0.16, cx + 0.16, y2 - offset)
+    count = int((y2 - y1 - 2 * width - 0.36) / 0.34) + 1
+    for i in range(count):
+        cy = y1 + width + 0.18 + i * 0.34
+        box("Cont", x1 + offset, cy, x1 + offset + 0.16, cy + 0.16)
+        box("Cont", x2 - offset - 0.16, cy, x2 - offset, cy + 0.16)
+
+
+def mos_unit(kind, w, l, ng, outer="even", dummy=False):
+    """One PCell with its gate strap; 'outer' strips go up to a Metal2 bar
+    above the strap, the others down to a Metal1 bar below the device."""
+    name = "%s_%g_%g_%d_%s%s" % (kind, w, l, ng, outer, "_dummy" if dummy else "")
+    if ly.has_cell(name):
+        return UNITS[name]
+    cell = ly.create_cell(name)
+    pcell = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    finger = w / ng
+    strips = set()
+    shapes = pcell.begin_shapes_rec(L["Metal1"])
+    while not shapes.at_end():
+        b = shapes.shape().dbbox().transformed(shapes.dtrans())
+        strips.add((round(b.left, 3), round(b.right, 3)))
+        shapes.next()
+    strips = sorted(strips)
+    gates = set()
+    shapes = pcell.begin_shapes_rec(L["GatPoly"])
+    while not shapes.at_end():
+        b = shapes.shape().dbbox().transformed(shapes.dtrans())
+        gates.add((round(b.left, 3), round(b.right, 3)))
+        shapes.next()
+    gates = sorted(gates)
+    width = strips[-1][1] + 0.07
+
+    # gate strap, at least 0.6 um long for one contact and the metal area
+    y0 = finger + 0.18
+    g1, g2 = gates[0][0], gates[-1][1]
+    if g2 - g1 < 0.6:
+        g1, g2 = 0.5 * (g1 + g2) - 0.3, 0.5 * (g1 + g2) + 0.3
+    box("GatPoly", g1, y0, g2, y0 + 0.44, cell)
+    count = int((g2 - g1 - 0.14 - 0.16) / 0.34 + 1e-6) + 1
+    cx = 0.5 * (g1 + g2) - 0.5 * ((count - 1) * 0.34 + 0.16)
+    for i in range(count):
+        box("Cont", cx + i * 0.34, y0 + 0.14, cx + i * 0.34 + 0.16, y0 + 0.30, cell)
+    gate = (g1 + 0.02, y0 + 0.09, g2 - 0.02, y0 + 0.35)
+    box("Metal1", *gate, cell=cell)
+
+    up = strips[0::2] if outer == "even" else strips[1::2]
+    down = strips[1::2] if outer == "even" else strips[0::2]
+    if dummy:
+        up, down = [], strips
+    for a, b in down:
+        box("Metal1", a, -0.4, b, 0, cell)
+    inner = (strips[0][0], -0.75, strips[-1][1], -0.4)
+    box("Metal1", *inner, cell=cell)
+
+    bar = None
+    if up:
+        for a, b in up:
+            c = 0.5 * (a + b)
+            box("Metal1", c - 0.105, 0.1, c + 0.105, finger - 0.1, cell)
+            vy = 0.15
+            while vy + 0.19 <= finger - 0.15 + 1e-6:
+                box("Via1", c - 0.095, vy, c + 0.095, vy + 0.19, cell)
+                vy += 0.41
+            box("Metal2", c - 0.1, 0.1, c + 0.1, finger + 1.15, cell)
+        bar = (min(up[0][0] - 0.05, 0.5 * (up[0][0] + up[-1][1]) - 0.3), finger + 0.85,
+               max(up[-1][1] + 0.05, 0.5 * (up[0][0] + up[-1][1]) + 0.3), finger + 1.15)
+        box("Metal2", *bar, cell=cell)
+    UNITS[name] = {"cell": cell, "width": width, "finger": finger,
+                   "gate": gate, "inner": inner, "outer": bar,
+                   "taps": [0.5 * (a + b) for a, b in down]}
+    return UNITS[name]
+
+
+UNITS = {}
+
+
+def put(unit, x, y, flip=False):
+    """Place a unit with its Activ from (x, y); flip puts the gate below."""
+    finger = unit["finger"]
+    trans = pya.DTrans(pya.DTrans.M0, x, y + finger) if flip else pya.DTrans(x, y)
+    top.insert(pya.DCellInstArray(unit["cell"].cell_index(), trans))
+    placed = {"x": x, "width": unit["width"], "taps": [x + t for t in unit["taps"]]}
+    for key in ("gate", "inner", "outer"):
+        if unit[key]:
+            b = pya.DBox(*unit[key]).transformed(trans)
+            placed[key] = (b.left, b.bottom, b.right, b.top)
+            placed[key + "_y"] = b.center().y
+    return placed
+
+
+def passive(kind, name, x, y):
+    size = SIZE[name]
+    params = {"w": "%gu" % size["w"], "l": "%gu" % size["l"]}
+    pcell = ly.create_cell(kind, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    return size
+
+# ------------------------------------------------------------------------------
+# Quad
+# ------------------------------------------------------------------------------
+
+# Two rows of four units, each quad device split in two and placed
+# point-symmetric about the array centre, with a dummy unit at each row end.
+# Drains (x) face the middle channel, gates and sources face outward, so the
+# template lines never run beside x.
+QUAD_X, QUAD_Y = 126.0, 62.0
+GAP = 1.6
+quad = SIZE["XMqa1"]
+qunit = mos_unit("nmos", quad["w"] / 2, quad["l"], int(quad["ng"] / 2))
+qdummy = mos_unit("nmos", quad["w"] / 2, quad["l"], int(quad["ng"] / 2), dummy=True)
+pitch = qunit["width"] + GAP
+finger = qunit["finger"]
+row1_y = QUAD_Y
+row2_y = QUAD_Y + finger + 3.9
+quad_right = QUAD_X + 6 * pitch - GAP
+
+# device: drain net, gate net, source net
+QUAD_NETS = {"a1": ("x_n", "lo_p", "dp"), "a2": ("x_p", "lo_n", "dp"),
+             "b1": ("x_p", "lo_p", "dn"), "b2": ("x_n", "lo_n", "dn")}
+ROWS = [(row1_y, True, ["a1", "a2", "b1", "b2"]),
+        (row2_y, False, ["b2", "b1", "a2", "a1"])]
+
+# middle channel: x_n low, x_p high
+x_track = {"x_n": row1_y + finger + 1.35, "x_p": row1_y + finger + 2.55}
+# outer channels, from the ring outward
+outer_nets = ["lo_p", "lo_n", "dp", "dn"]
+# dp and dn sit 2.4 um beyond the template pair to keep their coupling low
+offsets = [3.3, 4.5, 6.9, 8.1]
+bottom_track = {net: row1_y - offsets[i] for i, net in enumerate(outer_nets)}
+top_track = {net: row2_y + finger + offsets[i] for i, net in enumerate(outer_nets)}
+
+for row_y, flip, names in ROWS:
+    tracks = bottom_track if flip else top_track
+    for k in range(6):
+        x = QUAD_X + k * pitch
+        if k in (0, 5):
+            unit = put(qdummy, x, row_y, flip)
+            edge = QUAD_X - 1.0 if k == 0 else quad_right + 1.0
+            box("Metal1", edge, unit["gate"][1], unit["gate"][0] if k == 0 else unit["gate"][2], unit["gate"][3])
+            box("Metal1", edge, unit["inner"][1], unit["inner"][0] if k == 0 else unit["inner"][2], unit["inner"][3])
+            continue
+        drain, gate, source = QUAD_NETS[names[k - 1]]
+        unit = put(qunit, x, row_y, flip)
+        gx = x - GAP / 2
+        box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
+        drop(gx, unit["gate_y"], 1, tracks[gate])
+        drop(x + 0.5 * qunit["width"], unit["outer_y"], 2, tracks[source], 0.6)
+        drop(unit["taps"][1 if flip else -2], unit["inner_y"], 1, x_track[drain], 0.6)
+
+ring(QUAD_X - 1.5, row1_y - 2.3, quad_right + 1.5, row2_y + finger + 2.3)
+
+# channel tracks, joined on the left by Metal4 columns
+COLUMN_X = {net: QUAD_X - 3.2 - 1.2 * i for i, net in enumerate(outer_nets)}
+for net in outer_nets:
+    track(bottom_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
+    track(top_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
+    column(COLUMN_X[net], bottom_track[net], top_track[net])
+for net in ("x_n", "x_p"):
+    track(x_track[net], QUAD_X + pitch, quad_right + 4.0)
+    label(net, "Metal3", quad_right + 3.5, x_track[net])
+
+# ------------------------------------------------------------------------------
+# RF pair and dummy path
+# ------------------------------------------------------------------------------
+
+# Lower row: the RF pair as P N N P with dummies, gates down, drains up.
+# Upper row: the dummy-path devices P N N P, gates (hold) up, sources down.
+# dp and dn meet in the channel between the rows.
+rf = SIZE["XMrfp"]
+runit = mos_unit("nmos", rf["w"] / 2, rf["l"], int(rf["ng"] / 2))
+rdummy = mos_unit("nmos", 2 * rf["w"] / rf["ng"], rf["l"], 2, dummy=True)
+dump = SIZE["XMdump"]
+hunit = mos_unit("nmos", dump["w"] / 2, dump["l"], int(dump["ng"] / 2))
+
+ring_top = QUAD_Y - 11.4
+dump_y = ring_top - 0.5 - hunit["finger"] - 1.8
+rf_y = dump_y - 8.9 + (5.0 - runit["finger"])
+hold_track = QUAD_Y - 9.3
+vdd_track = QUAD_Y - 10.5
+mid_track = {"dp": dump_y - 1.35, "dn": dump_y - 2.55}
+rf_track = {net: rf_y - 3.3 - 1.2 * i for i, net in enumerate(["gp", "gn", "srp", "srn"])}
+RF_NETS = {"p": ("dp", "gp", "srp"), "n": ("dn", "gn", "srn")}
+
+x = QUAD_X
+unit = put(rdummy, x, rf_y, True)
+box("Metal1", QUAD_X - 1.0, unit["gate"][1], unit["gate"][0], unit["gate"][3])
+box("Metal1", QUAD_X - 1.0, unit["inner"][1], unit["inner"][0], unit["inner"][3])
+x += rdummy["width"] + GAP
+for side in "pnnp":
+    drain, gate, source = RF_NETS[side]
+    unit = put(runit, x, rf_y, True)
+    gx = x - GAP / 2
+    box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
+    drop(gx, unit["gate_y"], 1, rf_track[gate])
+    drop(x + 0.5 * runit["width"], unit["outer_y"], 2, rf_track[source], 0.6)
+    drop(unit["taps"][0], unit["inner_y"], 1, mid_track[drain], 0.6)
+    x += runit["width"] + GAP
+unit = put(rdummy, x, rf_y, True)
+rf_right = x + rdummy["width"]
+box("Metal1", unit["gate"][2], unit["gate"][1], quad_right + 1.0, unit["gate"][3])
+box("Metal1", unit["inner"][2], unit["inner"][1], quad_right + 1.0, unit["inner"][3])
+
+x = QUAD_X + 0.5 * (quad_right - QUAD_X) - 2 * hunit["width"] - 1.5 * GAP
+for side in "pnnp":
+    unit = put(hunit, x, dump_y)
+    gx = x - GAP / 2
+    box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
+    drop(gx, unit["gate_y"], 1, hold_track)
+    drop(x + 0.5 * hunit["width"], unit["outer_y"], 2, vdd_track, 0.6)
+    drop(unit["taps"][1], unit["inner_y"], 1, mid_track["d" + side], 0.6)
+    x += hunit["width"] + GAP
+
+ring(QUAD_X - 1.5, rf_y - 2.3, quad_right + 1.5, ring_top)
+box("Metal1", quad_right + 1.0, ring_top - 0.5, quad_right + 1.5, row1_y - 1.8)
+
+# dp and dn reach the quad's columns
+for net in ("dp", "dn"):
+    track(mid_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
+    column(COLUMN_X[net], mid_track[net], bottom_track[net])
+
+# hold and vdd of the dummy path go left to their columns
+COLUMN_X["hold"] = QUAD_X - 8.0
+COLUMN_X["vdd"] = QUAD_X - 9.2
+track(hold_track, COLUMN_X["hold"] - 0.3, quad_right - 1.0)
+track(vdd_track, COLUMN_X["vdd"] - 0.3, quad_right - 1.0)
+
+# ------------------------------------------------------------------------------
+# Degeneration
+# ------------------------------------------------------------------------------
+
+COLUMN_X["gp"] = quad_right + 6.0
+COLUMN_X["gn"] = quad_right + 7.2
+for net in ("gp", "gn"):
+    track(rf_track[net], QUAD_X, COLUMN_X[net] + 0.3)
+for net in ("srp", "srn"):
+    track(rf_track[net], QUAD_X, rf_right + 0.5)
+
+res_y = rf_y - 9.6
+for name, x, net in (("XRsp", QUAD_X + 6.0, "srp"), ("XRsn", QUAD_X + 24.0, "srn")):
+    size = passive("rsil", name, x, res_y)
+    drop(x + 1.0, res_y + size["l"] + 0.2, 1, rf_track[net], 0.6)
+box("Metal1", QUAD_X - 1.5, res_y - 0.6, QUAD_X + 26.0, res_y - 0.1)
+box("Metal1", QUAD_X + 6.02, res_y - 0.6, QUAD_X + 7.98, res_y - 0.07)
+box("Metal1", QUAD_X + 24.02, res_y - 0.6, QUAD_X + 25.98, res_y - 0.07)
+box("Metal1", QUAD_X - 1.5, res_y - 0.6, QUAD_X - 1.0, rf_y - 1.8)
+
+# ------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------
+
+# Every net shared between the core, the references and the passives runs
+# on one Metal3 track of a bus under the whole block.
+BUS_NETS = ["gp", "gn", "hold", "rf_bias", "lo_bias", "ibias",
+            "window", "pref", "sref", "smir", "qref", "vdd", "vss"]
+bus_top = res_y - 2.0
+BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
+bus_taps = {net: [] for net in BUS_NETS}
+floor = bus_top + 1.5
+
+
+def to_bus(net, x, y, level):
+    """From a terminal at (x, y) on Metal1 or Metal2 by a Metal2 drop, or
+    from Metal4 and above by a Metal4 column."""
+    if level <= 2:
+        drop(x, y, level, BUS[net])
+    else:
+        if level == 5:
+            via(x, y, 4, 5)
+        vwire("Metal4", x, BUS[net] - 0.2, y + 0.2, 0.6)
+        via(x, BUS[net], 3, 4)
+    bus_taps[net].append(x)
+
+
+def cap(name, x, y, top_net, bottom_net, tab_x):
+    """A cmim with its bottom plate taken down to the bus on Metal5, and its
+    top plate either labelled or taken out to the right to a Metal4 column."""
+    size = passive("cmim", name, x, y)
+    w, l = size["w"], size["l"]
+    box("Metal5", tab_x - 0.5, BUS[bottom_net] - 0.5, tab_x + 0.5, y)
+    via(tab_x, BUS[bottom_net], 3, 5)
+    bus_taps[bottom_net].append(tab_x)
+    if top_net in BUS:
+        cy = y + 0.5 * l
+        box("TopMetal1", x + w - 1.0, cy - 1.0, x + w + 4.0, cy + 1.0)
+        box("TopVia1", x + w + 2.79, cy - 0.21, x + w + 3.21, cy + 0.21)
+        box("Metal5", x + w + 2.69, cy - 0.31, x + w + 3.31, cy + 0.31)
+        to_bus(top_net, x + w + 3.0, cy, 5)
+    else:
+        label(top_net, "TopMetal1", x + 0.5 * w, y + 0.5 * l)
+    return size
+
+
+def resistor(kind, name, x, nets):
+    """A vertical resistor on the floor: bottom head down to the bus on
+    Metal2, top head to the bus on a Metal4 column beside the body."""
+    size = passive(kind, name, x, floor + 1.0)
+    head = 0.2 if kind == "rsil" else 0.28
+    bottom, top_ = nets
+    to_bus(bottom, x + 0.5 * size["w"], floor + 1.0 - head, 1)
+    ty = floor + 1.0 + size["l"] + head
+    via(x + 0.5 * size["w"], ty, 1, 4)
+    box("Metal4", x + 0.5 * size["w"] - 0.2, ty - 0.3, x + size["w"] + 1.5, ty + 0.3)
+    to_bus(top_, x + size["w"] + 1.2, ty, 4)
+    return x + size["w"] + 3.5
+
+
+def reference_row(devices, x, ptap):
+    """Small devices side by side in one tap ring, gates down; gate and
+    outer bar go straight down to the bus, the inner bar by the right gap."""
+    y = floor + 2.2
+    first = x
+    height = 0
+    for name, kind, outer, nets in devices:
+        size = SIZE[name]
+        unit = mos_unit(kind, size["w"], size["l"], int(size["ng"]), outer)
+        placed = put(unit, x, y, True)
+        gate, outer_net, inner_net = nets
+        box("Metal1", x - 0.9, placed["gate"][1], placed["gate"][0] + 0.1, placed["gate"][3])
+        to_bus(gate, x - 0.7, placed["gate_y"], 1)
+        to_bus(outer_net, 0.5 * (placed["outer"][0] + placed["outer"][2]), placed["outer_y"], 2)
+        box("Metal1", placed["inner"][2] - 0.1, placed["inner"][1], x + unit["width"] + 0.9,
+            placed["inner"][3])
+        to_bus(inner_net, x + unit["width"] + 0.7, placed["inner_y"], 1)
+        height = max(height, unit["finger"] + 0.75)
+        x += unit["width"] + 3.0
+    x1, y1, x2, y2 = first - 2.0, floor, x - 1.0, y + height + 0.8
+    ring(x1, y1, x2, y2, ptap=ptap)
+    if not ptap:
+        box("NWell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    via(x1 + 0.25, y1 + 0.25, 1, 2)
+    to_bus("vss" if ptap else "vdd", x1 + 0.25, y1 + 0.25, 2)
+    return x2
+
+
+# ------------------------------------------------------------------------------
+# References, window driver and their passives
+# ------------------------------------------------------------------------------
+
+x = 4.0
+cap("XClo", x, floor + 2.0, "lo_bias", "vss", x + 2.0)
+x += SIZE["XClo"]["w"] + 8.0
+for kind, name, nets in (("rppd", "XRrfilt", ("ibias", "rf_bias")),
+                         ("rsil", "XRrref", ("sref", "vss")),
+                         ("rsil", "XRmir", ("smir", "vss")),
+                         ("rppd", "XRmargin", ("lo_bias", "qref"))):
+    x = resistor(kind, name, x, nets)
+
+# device: gate, outer strips, inner strips
+x = reference_row([("XMkp", "pmos", "even", ("window", "vdd", "hold")),
+                   ("XMpquad", "pmos", "even", ("pref", "vdd", "lo_bias")),
+                   ("XMpref", "pmos", "even", ("pref", "vdd", "pref"))], x + 3.0, False)
+x = reference_row([("XMkn", "nmos", "even", ("window", "vss", "hold")),
+                   ("XMqref", "nmos", "even", ("qref", "vss", "qref")),
+                   ("XMmir", "nmos", "even", ("ibias", "smir", "pref")),
+                   ("XMrref", "nmos", "even", ("ibias", "sref", "ibias"))], x + 3.0, True)
+assert x < COLUMN_X["vdd"] - 7.0, x
+
+# template bias resistors beside the quad, so only lo_bias runs to the bus
+for i, (name, net) in enumerate((("XRlop", "lo_p"), ("XRlon", "lo_n"))):
+    size = SIZE[name]
+    rx = COLUMN_X["vdd"] - 3.0 - 2.0 * i
+    ry = top_track[net] - 0.28 - size["l"]
+    passive("rppd", name, rx - 0.5 * size["w"], ry)
+    via(rx, top_track[net], 1, 3)
+    track(top_track[net], rx - 0.3, COLUMN_X[net])
+    to_bus("lo_bias", rx, ry - 0.28, 1)
+
+# ------------------------------------------------------------------------------
+# Core to the bus
+# ------------------------------------------------------------------------------
+
+core_taps = [("hold", hold_track), ("vdd", vdd_track)]
+core_taps += [(net, rf_track[net]) for net in ("gp", "gn")]
+for net, y in core_taps:
+    via(COLUMN_X[net], y, 3, 4)
+    to_bus(net, COLUMN_X[net], y, 4)
+to_bus("vss", QUAD_X + 15.0, res_y - 0.35, 1)
+
+# ------------------------------------------------------------------------------
+# RF input coupling
+# ------------------------------------------------------------------------------
+
+x = COLUMN_X["gn"] + 4.0
+cap("XCinp", x, floor + 2.0, "rf_p", "gp", x + 2.0)
+x += SIZE["XCinp"]["w"] + 4.0
+cap("XCinn", x, floor + 2.0, "rf_n", "gn", x + 4.0)
+x += SIZE["XCinn"]["w"] + 4.0
+x = resistor("rppd", "XRbp", x, ("gp", "rf_bias"))
+x = resistor("rppd", "XRbn", x, ("gn", "rf_bias"))
+cap("XCrf", x + 2.0, floor + 2.0, "rf_bias", "vss", x + 4.0)
+
+# ------------------------------------------------------------------------------
+# Bus tracks and ports
+# ------------------------------------------------------------------------------
+
+for net in BUS_NETS:
+    taps = bus_taps[net]
+    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5)
+for net in ("window", "rf_bias", "lo_bias", "ibias", "vdd", "vss"):
+    label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])
+for net in ("lo_p", "lo_n"):
+    label(net, "Metal3", COLUMN_X[net], top_track[net])
+
+ly.write(OUTPUT)
