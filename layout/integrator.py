@@ -1,0 +1,529 @@
+# ==============================================================================
+# integrator.py    Layout of the integrator from SG13_dev PCells
+# ==============================================================================
+
+import os
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCHEMATIC = os.path.join(ROOT, "circuits", "integrator.sp")
+OUTPUT = os.path.join(ROOT, "build", "gds", "integrator.gds")
+
+# ------------------------------------------------------------------------------
+# Layout, layers and schematic sizes
+# ------------------------------------------------------------------------------
+
+ly = pya.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("integrator")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.text": (8, 25), "Metal2.text": (10, 25), "Metal3.text": (30, 25),
+    "Metal4.text": (50, 25), "TopMetal1.text": (126, 25),
+}
+L = {name: ly.layer(*number) for name, number in LAYERS.items()}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUTS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def read_sizes(path):
+    sizes = {}
+    for line in open(path):
+        words = line.split()
+        if not words or not words[0].startswith("X"):
+            continue
+        params = dict(word.split("=") for word in words if "=" in word)
+        sizes[words[0]] = {key: float(value.rstrip("u")) for key, value in params.items()
+                           if key in ("w", "l", "ng")}
+    return sizes
+
+
+SIZE = read_sizes(SCHEMATIC)
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+
+def box(layer, x1, y1, x2, y2, cell=None):
+    (cell or top).shapes(L[layer]).insert(
+        pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def hwire(layer, y, x1, x2, width):
+    box(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(layer, x, y1, y2, width):
+    box(layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def via(x, y, lo, hi):
+    # stacked single cuts; 0.4 um pads meet the minimum metal area
+    for level in range(lo, hi):
+        box(CUTS[level - 1], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for level in range(lo, hi + 1):
+        box(METALS[level - 1], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(text, layer, x, y):
+    top.shapes(L[layer + ".text"]).insert(pya.DText(text, x, y))
+
+
+def drop(x, y_from, level, y_to, width=0.3):
+    # Metal2 from a terminal at y_from to a Metal3 track at y_to
+    if level == 1:
+        via(x, y_from, 1, 2)
+    vwire("Metal2", x, min(y_from, y_to), max(y_from, y_to), width)
+    via(x, y_to, 2, 3)
+
+
+def track(y, x1, x2, width=0.6):
+    hwire("Metal3", y, x1, x2, width)
+
+
+def column(x, y1, y2, width=0.6):
+    vwire("Metal4", x, min(y1, y2) - 0.2, max(y1, y2) + 0.2, width)
+    via(x, y1, 3, 4)
+    via(x, y2, 3, 4)
+
+
+def ring(x1, y1, x2, y2, width=0.5, ptap=True):
+    # tap ring of Activ and Metal1, contacts every 0.34 um
+    for bx in [(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+               (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)]:
+        box("Activ", *bx)
+        box("Metal1", *bx)
+        if ptap:
+            box("pSD", bx[0] - 0.03, bx[1] - 0.03, bx[2] + 0.03, bx[3] + 0.03)
+    offset = 0.5 * (width - 0.16)
+    count = int((x2 - x1 - 2 * offset - 0.16) / 0.34) + 1
+    for i in range(count):
+        cx = x1 + offset + i * 0.34
+        box("Cont", cx, y1 + offset, cx + 0.16, y1 + offset + 0.16)
+        box("Cont", cx, y2 - offset - 0.16, cx + 0.16, y2 - offset)
+    count = int((y2 - y1 - 2 * width - 0.36) / 0.34) + 1
+    for i in range(count):
+        cy = y1 + width + 0.18 + i * 0.34
+        box("Cont", x1 + offset, cy, x1 + offset + 0.16, cy + 0.16)
+        box("Cont", x2 - offset - 0.16, cy, x2 - offset, cy + 0.16)
+
+
+def mos_unit(kind, w, l, ng, outer="even", dummy=False):
+    """One PCell with its gate strap; 'outer' strips go up to a Metal2 bar
+    above the strap, the others down to a Metal1 bar below the device."""
+    name = "%s_%g_%g_%d_%s%s" % (kind, w, l, ng, outer, "_dummy" if dummy else "")
+    if ly.has_cell(name):
+        return UNITS[name]
+    cell = ly.create_cell(name)
+    pcell = ly.create_cell(kind, "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l, "ng": ng})
+    cell.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans()))
+    finger = w / ng
+    strips = set()
+    shapes = pcell.begin_shapes_rec(L["Metal1"])
+    while not shapes.at_end():
+        b = shapes.shape().dbbox().transformed(shapes.dtrans())
+        strips.add((round(b.left, 3), round(b.right, 3)))
+        shapes.next()
+    strips = sorted(strips)
+    gates = set()
+    shapes = pcell.begin_shapes_rec(L["GatPoly"])
+    while not shapes.at_end():
+        b = shapes.shape().dbbox().transformed(shapes.dtrans())
+        gates.add((round(b.left, 3), round(b.right, 3)))
+        shapes.next()
+    gates = sorted(gates)
+    width = strips[-1][1] + 0.07
+
+    # gate strap, at least 0.6 um long for one contact and the metal area
+    y0 = finger + 0.18
+    g1, g2 = gates[0][0], gates[-1][1]
+    if g2 - g1 < 0.6:
+        g1, g2 = 0.5 * (g1 + g2) - 0.3, 0.5 * (g1 + g2) + 0.3
+    box("GatPoly", g1, y0, g2, y0 + 0.44, cell)
+    count = int((g2 - g1 - 0.14 - 0.16) / 0.34 + 1e-6) + 1
+    cx = 0.5 * (g1 + g2) - 0.5 * ((count - 1) * 0.34 + 0.16)
+    for i in range(count):
+        box("Cont", cx + i * 0.34, y0 + 0.14, cx + i * 0.34 + 0.16, y0 + 0.30, cell)
+    gate = (g1 + 0.02, y0 + 0.09, g2 - 0.02, y0 + 0.35)
+    box("Metal1", *gate, cell=cell)
+
+    up = strips[0::2] if outer == "even" else strips[1::2]
+    down = strips[1::2] if outer == "even" else strips[0::2]
+    if dummy:
+        up, down = [], strips
+    for a, b in down:
+        box("Metal1", a, -0.4, b, 0, cell)
+    inner = (strips[0][0], -0.75, strips[-1][1], -0.4)
+    box("Metal1", *inner, cell=cell)
+
+    bar = None
+    if up:
+        for a, b in up:
+            c = 0.5 * (a + b)
+            box("Metal1", c - 0.105, 0.1, c + 0.105, finger - 0.1, cell)
+            vy = 0.15
+            while vy + 0.19 <= finger - 0.15 + 1e-6:
+                box("Via1", c - 0.095, vy, c + 0.095, vy + 0.19, cell)
+                vy += 0.41
+            box("Metal2", c - 0.1, 0.1, c + 0.1, finger + 1.15, cell)
+        bar = (min(up[0][0] - 0.05, 0.5 * (up[0][0] + up[-1][1]) - 0.3), finger + 0.85,
+               max(up[-1][1] + 0.05, 0.5 * (up[0][0] + up[-1][1]) + 0.3), finger + 1.15)
+        box("Metal2", *bar, cell=cell)
+    UNITS[name] = {"cell": cell, "width": width, "finger": finger,
+                   "gate": gate, "inner": inner, "outer": bar,
+                   "taps": [0.5 * (a + b) for a, b in down]}
+    return UNITS[name]
+
+
+UNITS = {}
+
+
+def put(unit, x, y, flip=False):
+    """Place a unit with its Activ from (x, y); flip puts the gate below."""
+    finger = unit["finger"]
+    trans = pya.DTrans(pya.DTrans.M0, x, y + finger) if flip else pya.DTrans(x, y)
+    top.insert(pya.DCellInstArray(unit["cell"].cell_index(), trans))
+    placed = {"x": x, "width": unit["width"], "taps": [x + t for t in unit["taps"]]}
+    for key in ("gate", "inner", "outer"):
+        if unit[key]:
+            b = pya.DBox(*unit[key]).transformed(trans)
+            placed[key] = (b.left, b.bottom, b.right, b.top)
+            placed[key + "_y"] = b.center().y
+    return placed
+
+
+def passive(kind, name, x, y):
+    size = SIZE[name]
+    params = {"w": "%gu" % size["w"], "l": "%gu" % size["l"]}
+    pcell = ly.create_cell(kind, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    return size
+
+
+# ------------------------------------------------------------------------------
+# Bus
+# ------------------------------------------------------------------------------
+
+# Every net between blocks of the layout runs on one Metal3 track of a bus
+# under the whole cell; x_p and x_n take the top two tracks, beside the
+# switches, capacitors and dump switches that they join.
+BUS_NETS = ["x_p", "x_n", "gx", "gd", "dlp", "dln", "dg", "dgb", "vcm", "dump",
+            "window", "wbi", "vcas", "vload", "lr", "cm_rep", "cm_sense", "dr",
+            "sr", "rf_bias", "lo_bias", "tail", "oa", "ibias", "pv", "vcm_ref",
+            "btail", "ba", "vcmr", "ncas", "vdd", "vss"]
+bus_top = 40.0
+BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
+bus_taps = {net: [] for net in BUS_NETS}
+columns = []
+floor = bus_top + 1.5
+
+
+def to_bus(net, x, y, level):
+    """From a terminal at (x, y): Metal1 or Metal2 by a Metal2 drop, Metal4
+    by a Metal4 column, Metal5 by a Metal5 strip."""
+    if level <= 2:
+        drop(x, y, level, BUS[net])
+    elif level == 4:
+        vwire("Metal4", x, BUS[net] - 0.2, y + 0.2, 0.36)
+        via(x, BUS[net], 3, 4)
+        columns.append((x, BUS[net], y))
+    else:
+        vwire("Metal5", x, BUS[net] - 0.2, y, 1.0)
+        via(x, BUS[net], 3, 5)
+    bus_taps[net].append(x)
+
+
+def clear_of_columns(x, y):
+    # a Metal5 strip ends in a Metal4 pad on its track; move it off any column
+    while any(abs(x - cx) < 1.2 and y1 - 0.5 < y < y2 + 0.5 for cx, y1, y2 in columns):
+        x += 0.4
+    return x
+
+
+def capacitor(w, l, x, y, top_net, bottom_net):
+    """A cmim whose plates both go down to the bus on Metal5: the bottom
+    plate straight down, the top plate from a TopMetal1 tab on the right."""
+    pcell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
+    bx = clear_of_columns(x + 0.5, BUS[bottom_net])
+    box("Metal5", bx - 0.5, y - 0.6, bx + 0.5, y)
+    to_bus(bottom_net, bx, y - 0.3, 5)
+    # The PCell insets its TopMetal1 on small plates; the tab shares its
+    # lower edge, because a step near the corner reads as a width error.
+    plate = pcell.dbbox_per_layer(L["TopMetal1"])
+    tx = clear_of_columns(x + w + 2.6, BUS[top_net])
+    tab = min(plate.height(), 2.0)
+    ty = y + plate.bottom + 0.5 * tab
+    box("TopMetal1", x + plate.right - 1.0, y + plate.bottom, tx + 0.63, y + plate.bottom + tab)
+    box("TopVia1", tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
+    box("Metal5", tx - 0.5, ty - 0.31, tx + 0.5, ty + 0.31)
+    to_bus(top_net, tx, ty, 5)
+    return tx + 2.0
+
+
+def resistor(kind, name, x, nets):
+    """A vertical resistor on the floor: bottom head down to the bus on
+    Metal2, top head to the bus on a Metal4 column beside the body."""
+    size = passive(kind, name, x, floor + 1.0)
+    head = 0.2 if kind == "rsil" else 0.28
+    bottom, top_ = nets
+    to_bus(bottom, x + 0.5 * size["w"], floor + 1.0 - head, 1)
+    ty = floor + 1.0 + size["l"] + head
+    via(x + 0.5 * size["w"], ty, 1, 4)
+    box("Metal4", x + 0.5 * size["w"] - 0.2, ty - 0.3, x + size["w"] + 1.5, ty + 0.3)
+    to_bus(top_, x + size["w"] + 1.2, ty, 4)
+    return x + size["w"] + 3.5
+
+
+def device_row(devices, x, y0, ptap, level):
+    """Devices side by side in one tap ring, gates down. Gate and outer bar
+    go straight down to the bus and the inner bar by the right gap, on
+    Metal2 (level 2) or, for a row above another, on Metal4 columns."""
+    y = y0 + 2.2
+    first = x
+    height = 0
+    for name, outer, nets in devices:
+        size = SIZE[name]
+        kind = "nmos" if ptap else "pmos"
+        unit = mos_unit(kind, size["w"], size["l"], int(size["ng"]), outer)
+        placed = put(unit, x, y, True)
+        gate, outer_net, inner_net = nets
+        box("Metal1", x - 0.9, placed["gate"][1], placed["gate"][0] + 0.1, placed["gate"][3])
+        box("Metal1", placed["inner"][2] - 0.1, placed["inner"][1], x + unit["width"] + 0.9,
+            placed["inner"][3])
+        outer_x = 0.5 * (placed["outer"][0] + placed["outer"][2])
+        taps = [(gate, x - 0.7, placed["gate_y"], 1), (outer_net, outer_x, placed["outer_y"], 2),
+                (inner_net, x + unit["width"] + 0.7, placed["inner_y"], 1)]
+        for net, tx, ty, tl in taps:
+            if level == 4:
+                via(tx, ty, tl, 4)
+            to_bus(net, tx, ty, 4 if level == 4 else tl)
+        height = max(height, unit["finger"] + 0.75)
+        x += unit["width"] + 3.0
+    x1, y1, x2, y2 = first - 2.0, y0, x - 1.0, y + height + 0.8
+    ring(x1, y1, x2, y2, ptap=ptap)
+    if not ptap:
+        box("NWell", x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    if level == 4:
+        via(x1 + 0.25, y1 + 0.25, 1, 4)
+        to_bus("vss" if ptap else "vdd", x1 + 0.25, y1 + 0.25, 4)
+    else:
+        via(x1 + 0.25, y1 + 0.25, 1, 2)
+        to_bus("vss" if ptap else "vdd", x1 + 0.25, y1 + 0.25, 2)
+    return x2, y2
+
+
+def stack(lower, upper, x):
+    """An nmos row on the floor with a pmos row above it."""
+    x2, y2 = device_row(lower, x + 2.0, floor, True, 2)
+    x3, y3 = device_row(upper, x + 2.0, y2 + 1.5, False, 4)
+    return max(x2, x3) + 1.5, y3
+
+# ------------------------------------------------------------------------------
+# Resistors and bias devices
+# ------------------------------------------------------------------------------
+
+x = 4.0
+for kind, name, nets in (("rppd", "XRcm", ("vcm_ref", "vss")),
+                         ("rppd", "XRcmr", ("vcmr", "vss")),
+                         ("rppd", "XRxr", ("cm_rep", "vcmr")),
+                         ("rsil", "XRrr", ("sr", "vss")),
+                         ("rppd", "XRcas", ("ncas", "vdd"))):
+    x = resistor(kind, name, x, nets)
+
+# device: outer strips, (gate, outer net, inner net)
+x, top_a = stack([("XMib", "even", ("ibias", "vss", "ibias")),
+                  ("XMsvc", "even", ("ibias", "vss", "pv")),
+                  ("XMbt", "even", ("ibias", "vss", "btail")),
+                  ("XMba", "even", ("vcm_ref", "btail", "ba")),
+                  ("XMbb", "even", ("vcm", "btail", "vcm")),
+                  ("XMtail", "even", ("ibias", "vss", "tail")),
+                  ("XMoa", "even", ("cm_sense", "tail", "oa")),
+                  ("XMob", "even", ("vcm_ref", "tail", "vload")),
+                  ("XMscas", "even", ("ibias", "vss", "vcas"))],
+                 [("XMpv", "even", ("pv", "vdd", "pv")),
+                  ("XMpvcm", "even", ("pv", "vdd", "vcm_ref")),
+                  ("XMpvcr", "even", ("pv", "vdd", "vcmr")),
+                  ("XMbpa", "even", ("ba", "vdd", "ba")),
+                  ("XMbpb", "even", ("ba", "vdd", "vcm")),
+                  ("XMpa", "even", ("oa", "vdd", "oa")),
+                  ("XMpb", "even", ("oa", "vdd", "vload")),
+                  ("XMcas", "even", ("vcas", "ncas", "vcas"))], x)
+x, top_b = stack([("XMi0n", "even", ("window", "vss", "wbi")),
+                  ("XMgxn", "even", ("window", "vcas", "gx")),
+                  ("XMgdn", "even", ("wbi", "vcas", "gd")),
+                  ("XMdlp", "even", ("dlp", "vss", "dlp")),
+                  ("XMdln", "even", ("dln", "vss", "dln")),
+                  ("XMqr", "even", ("lo_bias", "dr", "cm_rep")),
+                  ("XMrr", "even", ("rf_bias", "sr", "dr"))],
+                 [("XMi0p", "even", ("window", "vdd", "wbi")),
+                  ("XMgxu", "even", ("window", "vdd", "gx")),
+                  ("XMgdu", "even", ("wbi", "vdd", "gd")),
+                  ("XMgdw", "even", ("window", "vcas", "gd")),
+                  ("XMlr", "even", ("vload", "vdd", "lr")),
+                  ("XMsr", "even", ("vcas", "lr", "cm_rep"))], x)
+bias_right = x
+
+# ------------------------------------------------------------------------------
+# Switches and loads
+# ------------------------------------------------------------------------------
+
+# The steering switches sit in one row, gates down, the x pair in the middle
+# and the dummy-load pair outside it. The loads form two rows above, each
+# split in eight units and placed as a checkerboard, with their drains (lp,
+# ln) meeting in the middle channel.
+GAP = 1.6
+switch = SIZE["XMsxp"]
+sunit = mos_unit("pmos", switch["w"] / 2, switch["l"], int(switch["ng"] / 2))
+sdummy = mos_unit("pmos", 2 * switch["w"] / switch["ng"], switch["l"], 2, dummy=True)
+load = SIZE["XMlp"]
+lunit = mos_unit("pmos", load["w"] / 8, load["l"], int(load["ng"] / 8))
+ldummy = mos_unit("pmos", 2 * load["w"] / load["ng"], load["l"], 2, dummy=True)
+
+core_x = bias_right + 8.0
+load_width = 2 * ldummy["width"] + 8 * lunit["width"] + 9 * GAP
+switch_width = 2 * sdummy["width"] + 8 * sunit["width"] + 9 * GAP
+switch_x = core_x + 0.5 * (load_width - switch_width)
+switch_y = floor + 2.5
+load_y1 = switch_y + 21.05
+finger = lunit["finger"]
+load_y2 = load_y1 + finger + 3.9
+core_right = core_x + load_width
+
+middle = {"lp": load_y1 + finger + 1.35, "ln": load_y1 + finger + 2.55}
+low = {net: load_y1 - offset for net, offset in (("vload", 3.3), ("vdd", 4.5), ("lp", 6.9), ("ln", 8.1))}
+high = {"vload": load_y2 + finger + 3.3, "vdd": load_y2 + finger + 4.5}
+
+# switch row: (drain net, gate net, source net)
+SWITCH_NETS = {"dp": ("dlp", "gd", "lp"), "xp": ("x_p", "gx", "lp"),
+               "xn": ("x_n", "gx", "ln"), "dn": ("dln", "gd", "ln")}
+x = switch_x
+unit = put(sdummy, x, switch_y, True)
+box("Metal1", x - 1.0, unit["gate"][1], unit["gate"][0], unit["gate"][3])
+box("Metal1", x - 1.0, unit["inner"][1], unit["inner"][0], unit["inner"][3])
+x += sdummy["width"] + GAP
+for name in ("dp", "xp", "xn", "dn", "dn", "xn", "xp", "dp"):
+    drain, gate, source = SWITCH_NETS[name]
+    unit = put(sunit, x, switch_y, True)
+    gx = x - GAP / 2
+    box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
+    to_bus(gate, gx, unit["gate_y"], 1)
+    to_bus(drain, x + 0.5 * sunit["width"], unit["outer_y"], 2)
+    drop(unit["taps"][1], unit["inner_y"], 1, low[source], 0.6)
+    x += sunit["width"] + GAP
+unit = put(sdummy, x, switch_y, True)
+box("Metal1", unit["gate"][2], unit["gate"][1], x + sdummy["width"] + 1.0, unit["gate"][3])
+box("Metal1", unit["inner"][2], unit["inner"][1], x + sdummy["width"] + 1.0, unit["inner"][3])
+ring(switch_x - 1.5, switch_y - 2.3, x + sdummy["width"] + 1.5, switch_y + sunit["finger"] + 2.05,
+     ptap=False)
+box("NWell", switch_x - 1.8, switch_y - 2.6, x + sdummy["width"] + 1.8, switch_y + sunit["finger"] + 2.35)
+via(switch_x - 1.25, switch_y - 2.05, 1, 2)
+to_bus("vdd", switch_x - 1.25, switch_y - 2.05, 2)
+
+# load rows: drains to the middle channel, gates and sources outward
+ROWS = [(load_y1, True, "pnnppnnp"), (load_y2, False, "nppnnppn")]
+for row_y, flip, sides in ROWS:
+    tracks = low if flip else high
+    x = core_x
+    unit = put(ldummy, x, row_y, flip)
+    box("Metal1", x - 1.0, unit["gate"][1], unit["gate"][0], unit["gate"][3])
+    box("Metal1", x - 1.0, unit["inner"][1], unit["inner"][0], unit["inner"][3])
+    x += ldummy["width"] + GAP
+    for side in sides:
+        unit = put(lunit, x, row_y, flip)
+        gx = x - GAP / 2
+        box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
+        drop(gx, unit["gate_y"], 1, tracks["vload"])
+        drop(x + 0.5 * lunit["width"], unit["outer_y"], 2, tracks["vdd"], 0.6)
+        drop(unit["taps"][0 if flip else -1], unit["inner_y"], 1, middle["l" + side], 0.6)
+        x += lunit["width"] + GAP
+    unit = put(ldummy, x, row_y, flip)
+    box("Metal1", unit["gate"][2], unit["gate"][1], core_right + 1.0, unit["gate"][3])
+    box("Metal1", unit["inner"][2], unit["inner"][1], core_right + 1.0, unit["inner"][3])
+ring(core_x - 1.5, load_y1 - 2.3, core_right + 1.5, load_y2 + finger + 2.3, ptap=False)
+
+# n-tap across the middle channel keeps every load finger within the 20 um
+# latch-up distance of a well tie
+tap_y = load_y1 + finger + 1.95
+box("Activ", core_x - 1.5, tap_y - 0.25, core_right + 1.5, tap_y + 0.25)
+box("Metal1", core_x - 1.5, tap_y - 0.25, core_right + 1.5, tap_y + 0.25)
+cx = core_x - 0.6
+while cx + 0.16 < core_right + 0.6:
+    box("Cont", cx, tap_y - 0.08, cx + 0.16, tap_y + 0.08)
+    cx += 0.34
+box("NWell", core_x - 1.8, load_y1 - 2.6, core_right + 1.8, load_y2 + finger + 2.6)
+drop(core_x - 1.25, load_y1 - 2.05, 1, low["vdd"])
+
+# channel tracks and the columns that join them, lp on the left, ln on the right
+side_x = {"lp": core_x - 3.2, "vload": core_x - 4.4, "ln": core_right + 3.2, "vdd": core_right + 4.4}
+for net in ("lp", "ln"):
+    track(middle[net], min(side_x[net], core_x + 2.0) - 0.3, max(side_x[net], core_right - 2.0) + 0.3)
+    track(low[net], min(side_x[net], switch_x) - 0.3, max(side_x[net], switch_x + switch_width) + 0.3)
+    column(side_x[net], middle[net], low[net])
+for net in ("vload", "vdd"):
+    for tracks in (low, high):
+        track(tracks[net], min(side_x[net], core_x - 1.3) - 0.3, max(side_x[net], core_right) + 0.3)
+    column(side_x[net], low[net], high[net])
+    to_bus(net, side_x[net], low[net], 4)
+
+# ------------------------------------------------------------------------------
+# Dump switches and hold capacitors
+# ------------------------------------------------------------------------------
+
+x, top_d = stack([("XMdn1", "even", ("dg", "x_p", "x_n")),
+                  ("XMdn2", "even", ("dg", "x_p", "vcm")),
+                  ("XMdn3", "even", ("dg", "x_n", "vcm")),
+                  ("XMe1n", "even", ("dump", "vss", "dgb")),
+                  ("XMe2n", "even", ("dgb", "vss", "dg"))],
+                 [("XMdp1", "even", ("dgb", "x_p", "x_n")),
+                  ("XMdp2", "even", ("dgb", "x_p", "vcm")),
+                  ("XMdp3", "even", ("dgb", "x_n", "vcm")),
+                  ("XMe1p", "even", ("dump", "vdd", "dgb")),
+                  ("XMe2p", "even", ("dgb", "vdd", "dg"))], core_right + 6.0)
+
+# Each hold capacitor is split in two square halves of its area, placed
+# p n n p around the coupling pair. Halves of half the length would fail
+# TopMetal1 width, because the PCell shrinks the top plate on short sides.
+hold = SIZE["XCip"]
+half = round((0.5 * hold["w"] * hold["l"]) ** 0.5, 2)
+coupling = SIZE["XCnp"]
+x += 2.0
+for w, l, top_net, bottom_net in ((half, half, "x_p", "vss"),
+                                  (half, half, "x_n", "vss"),
+                                  (coupling["w"], coupling["l"], "gd", "x_p"),
+                                  (coupling["w"], coupling["l"], "gd", "x_n"),
+                                  (half, half, "x_n", "vss"),
+                                  (half, half, "x_p", "vss")):
+    x = capacitor(w, l, x + 0.6, floor + 2.0, top_net, bottom_net)
+
+# ------------------------------------------------------------------------------
+# Reference capacitors
+# ------------------------------------------------------------------------------
+
+# a band above everything else; their Metal5 strips pass over the rows
+x = 4.0
+y = max(top_a, top_b, top_d, high["vdd"]) + 3.0
+for name, net in (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref")):
+    size = SIZE[name]
+    x = capacitor(size["w"], size["l"], x + 0.6, y, net, "vss")
+
+# ------------------------------------------------------------------------------
+# Bus tracks and ports
+# ------------------------------------------------------------------------------
+
+for net in BUS_NETS:
+    taps = bus_taps[net]
+    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5)
+for net in ("x_p", "x_n", "window", "dump", "rf_bias", "lo_bias", "cm_rep", "cm_sense",
+            "ibias", "vdd", "vss"):
+    label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])
+
+ly.write(OUTPUT)
