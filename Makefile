@@ -2,13 +2,16 @@
 # Makefile    Benches, tests and sign-off of the UWB receiver
 # ==============================================================================
 
-CONFIG  := signoff/receiver.toml
-CORNER  ?= typical
-BENCH   ?= pattern
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIG       := signoff/receiver.toml
+CORNER       ?= typical
+BENCH        ?= pattern
+PYTHON       ?= python3
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PDK_ROOT     ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: pattern bench pytest signoff test clean
+.PHONY: pattern bench layout pictures pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -21,13 +24,26 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: build/gds/multiplier.gds build/gds/integrator.gds
+
+build/gds/%.gds: layout/%.py circuits/%.sp
+	@mkdir -p build/gds
+	klayout -zz -r $<
+
+pictures: layout
+	klayout -zz -r layout/picture.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \

@@ -1,0 +1,22 @@
+# ==============================================================================
+# picture.py    PNG views of the drawn blocks for the documents
+# ==============================================================================
+
+import os
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LAYERS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
+
+for cell, width in (("multiplier", 1200), ("integrator", 1200)):
+    view = pya.LayoutView()
+    view.load_layout(os.path.join(ROOT, "build", "gds", cell + ".gds"), "sg13g2")
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    box = view.box()
+    height = int(width * box.height() / box.width()) + 1
+    view.save_image(os.path.join(ROOT, "doc", cell + ".png"), width, height)
