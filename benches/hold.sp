@@ -63,7 +63,10 @@ Cwcn     x_n   0     20f
 .control
 save v(x_p) v(x_n) @n.xmul.xmqa1.nsg13_lv_nmos[ids] @n.xmul.xmqa2.nsg13_lv_nmos[ids]
 +    @n.xmul.xmqb1.nsg13_lv_nmos[ids] @n.xmul.xmqb2.nsg13_lv_nmos[ids]
-tran 2p 4.95n
+* A 5 ps step limit: with the drawn integrator, ngspice otherwise took
+* 0.1 ns steps after the strobe and stopped at the final point with
+* 'timestep too small'.
+tran 2p 4.95n 0 5p
 let vd = v(x_p) - v(x_n)
 let iq = @n.xmul.xmqa1.nsg13_lv_nmos[ids] + @n.xmul.xmqb2.nsg13_lv_nmos[ids]
 +      - @n.xmul.xmqa2.nsg13_lv_nmos[ids] - @n.xmul.xmqb1.nsg13_lv_nmos[ids]

@@ -213,12 +213,14 @@ def passive(kind, name, x, y):
 # ------------------------------------------------------------------------------
 
 # Every net between blocks of the layout runs on one Metal3 track of a bus
-# under the whole cell; x_p and x_n take the top two tracks, beside the
-# switches, capacitors and dump switches that they join.
-BUS_NETS = ["x_p", "x_n", "gx", "gd", "dlp", "dln", "dg", "dgb", "vcm", "dump",
-            "window", "wbi", "vcas", "vload", "lr", "cm_rep", "cm_sense", "dr",
-            "sr", "rf_bias", "lo_bias", "tail", "oa", "ibias", "pv", "vcm_ref",
-            "btail", "ba", "vcmr", "ncas", "vdd", "vss"]
+# under the whole cell. x_p and x_n sit near the top, narrow, each between
+# two quiet tracks, so they neither couple to each other nor to a switching
+# line.
+BUS_NETS = ["vcm", "x_p", "vss", "x_n", "vdd", "gx", "gd", "dlp", "dln", "dg",
+            "dgb", "dump", "window", "wbi", "vcas", "vload", "lr", "cm_rep",
+            "cm_sense", "dr", "sr", "rf_bias", "lo_bias", "tail", "oa", "ibias",
+            "pv", "vcm_ref", "btail", "ba", "vcmr", "ncas"]
+NARROW = ("x_p", "x_n")
 bus_top = 40.0
 BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
 bus_taps = {net: [] for net in BUS_NETS}
@@ -521,7 +523,7 @@ for name, net in (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf
 
 for net in BUS_NETS:
     taps = bus_taps[net]
-    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5)
+    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.3 if net in NARROW else 0.6)
 for net in ("x_p", "x_n", "window", "dump", "rf_bias", "lo_bias", "cm_rep", "cm_sense",
             "ibias", "vdd", "vss"):
     label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])

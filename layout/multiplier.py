@@ -215,7 +215,7 @@ def passive(kind, name, x, y):
 # point-symmetric about the array centre, with a dummy unit at each row end.
 # Drains (x) face the middle channel, gates and sources face outward, so the
 # template lines never run beside x.
-QUAD_X, QUAD_Y = 126.0, 62.0
+QUAD_X, QUAD_Y = 129.0, 62.0
 GAP = 1.6
 quad = SIZE["XMqa1"]
 qunit = mos_unit("nmos", quad["w"] / 2, quad["l"], int(quad["ng"] / 2))
@@ -236,8 +236,9 @@ ROWS = [(row1_y, True, ["a1", "a2", "b1", "b2"]),
 x_track = {"x_n": row1_y + finger + 1.35, "x_p": row1_y + finger + 2.55}
 # outer channels, from the ring outward
 outer_nets = ["lo_p", "lo_n", "dp", "dn"]
-# dp and dn sit 2.4 um beyond the template pair to keep their coupling low
-offsets = [3.3, 4.5, 6.9, 8.1]
+# dp and dn sit 2.4 um beyond the template pair and 2.4 um apart, to keep
+# both the template and the other side's signal off them
+offsets = [3.3, 4.5, 6.9, 9.3]
 bottom_track = {net: row1_y - offsets[i] for i, net in enumerate(outer_nets)}
 top_track = {net: row2_y + finger + offsets[i] for i, net in enumerate(outer_nets)}
 
@@ -262,10 +263,10 @@ for row_y, flip, names in ROWS:
 ring(QUAD_X - 1.5, row1_y - 2.3, quad_right + 1.5, row2_y + finger + 2.3)
 
 # channel tracks, joined on the left by Metal4 columns
-COLUMN_X = {net: QUAD_X - 3.2 - 1.2 * i for i, net in enumerate(outer_nets)}
+COLUMN_X = {"lo_p": QUAD_X - 3.2, "lo_n": QUAD_X - 4.4, "dp": QUAD_X - 6.8, "dn": QUAD_X - 9.2}
 for net in outer_nets:
-    track(bottom_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
-    track(top_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
+    track(bottom_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
+    track(top_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
     column(COLUMN_X[net], bottom_track[net], top_track[net])
 for net in ("x_n", "x_p"):
     track(x_track[net], QUAD_X + pitch, quad_right + 4.0)
@@ -284,13 +285,13 @@ rdummy = mos_unit("nmos", 2 * rf["w"] / rf["ng"], rf["l"], 2, dummy=True)
 dump = SIZE["XMdump"]
 hunit = mos_unit("nmos", dump["w"] / 2, dump["l"], int(dump["ng"] / 2))
 
-ring_top = QUAD_Y - 11.4
+ring_top = QUAD_Y - 12.6
 dump_y = ring_top - 0.5 - hunit["finger"] - 1.8
-rf_y = dump_y - 8.9 + (5.0 - runit["finger"])
-hold_track = QUAD_Y - 9.3
-vdd_track = QUAD_Y - 10.5
-mid_track = {"dp": dump_y - 1.35, "dn": dump_y - 2.55}
-rf_track = {net: rf_y - 3.3 - 1.2 * i for i, net in enumerate(["gp", "gn", "srp", "srn"])}
+rf_y = dump_y - 4.5 - runit["finger"]
+hold_track = QUAD_Y - 10.5
+vdd_track = QUAD_Y - 11.7
+mid_track = {"dp": dump_y - 1.35, "dn": dump_y - 3.15}
+rf_track = {net: rf_y - 3.3 - 1.2 * i for i, net in enumerate(["gp", "srp", "srn", "gn"])}
 RF_NETS = {"p": ("dp", "gp", "srp"), "n": ("dn", "gn", "srn")}
 
 x = QUAD_X
@@ -327,12 +328,12 @@ box("Metal1", quad_right + 1.0, ring_top - 0.5, quad_right + 1.5, row1_y - 1.8)
 
 # dp and dn reach the quad's columns
 for net in ("dp", "dn"):
-    track(mid_track[net], COLUMN_X[net] - 0.3, quad_right - 1.0)
+    track(mid_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
     column(COLUMN_X[net], mid_track[net], bottom_track[net])
 
 # hold and vdd of the dummy path go left to their columns
-COLUMN_X["hold"] = QUAD_X - 8.0
-COLUMN_X["vdd"] = QUAD_X - 9.2
+COLUMN_X["hold"] = QUAD_X - 10.6
+COLUMN_X["vdd"] = QUAD_X - 11.8
 track(hold_track, COLUMN_X["hold"] - 0.3, quad_right - 1.0)
 track(vdd_track, COLUMN_X["vdd"] - 0.3, quad_right - 1.0)
 
@@ -341,9 +342,9 @@ track(vdd_track, COLUMN_X["vdd"] - 0.3, quad_right - 1.0)
 # ------------------------------------------------------------------------------
 
 COLUMN_X["gp"] = quad_right + 6.0
-COLUMN_X["gn"] = quad_right + 7.2
+COLUMN_X["gn"] = quad_right + 9.6
 for net in ("gp", "gn"):
-    track(rf_track[net], QUAD_X, COLUMN_X[net] + 0.3)
+    track(rf_track[net], QUAD_X, COLUMN_X[net] + 0.2, 0.4)
 for net in ("srp", "srn"):
     track(rf_track[net], QUAD_X, rf_right + 0.5)
 
@@ -362,7 +363,7 @@ box("Metal1", QUAD_X - 1.5, res_y - 0.6, QUAD_X - 1.0, rf_y - 1.8)
 
 # Every net shared between the core, the references and the passives runs
 # on one Metal3 track of a bus under the whole block.
-BUS_NETS = ["gp", "gn", "hold", "rf_bias", "lo_bias", "ibias",
+BUS_NETS = ["gp", "rf_bias", "gn", "hold", "lo_bias", "ibias",
             "window", "pref", "sref", "smir", "qref", "vdd", "vss"]
 bus_top = res_y - 2.0
 BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
@@ -492,13 +493,14 @@ to_bus("vss", QUAD_X + 15.0, res_y - 0.35, 1)
 # RF input coupling
 # ------------------------------------------------------------------------------
 
-x = COLUMN_X["gn"] + 4.0
-cap("XCinp", x, floor + 2.0, "rf_p", "gp", x + 2.0)
-x += SIZE["XCinp"]["w"] + 4.0
-cap("XCinn", x, floor + 2.0, "rf_n", "gn", x + 4.0)
-x += SIZE["XCinn"]["w"] + 4.0
+x = COLUMN_X["gn"] + 2.0
 x = resistor("rppd", "XRbp", x, ("gp", "rf_bias"))
 x = resistor("rppd", "XRbn", x, ("gn", "rf_bias"))
+x += 1.0
+cap("XCinp", x, floor + 2.0, "rf_p", "gp", x + 1.0)
+x += SIZE["XCinp"]["w"] + 4.0
+cap("XCinn", x, floor + 2.0, "rf_n", "gn", x + 1.0)
+x += SIZE["XCinn"]["w"] + 4.0
 cap("XCrf", x + 2.0, floor + 2.0, "rf_bias", "vss", x + 4.0)
 
 # ------------------------------------------------------------------------------
@@ -507,7 +509,7 @@ cap("XCrf", x + 2.0, floor + 2.0, "rf_bias", "vss", x + 4.0)
 
 for net in BUS_NETS:
     taps = bus_taps[net]
-    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5)
+    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.3 if net in ("gp", "gn") else 0.6)
 for net in ("window", "rf_bias", "lo_bias", "ibias", "vdd", "vss"):
     label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])
 for net in ("lo_p", "lo_n"):
