@@ -11,7 +11,7 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: pattern bench layout pictures pytest signoff test clean
+.PHONY: pattern bench crossings layout pictures pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -22,6 +22,10 @@ pattern:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block benches at the corner crossings, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py 4
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -62,6 +62,69 @@ def decode(t, differential, strobes, signs):
     return outputs, float(np.min(outputs * signs))
 
 
+def walk(outputs, signs):
+    """Spread of the held magnitudes along a pattern, in percent.
+
+    For each sign, (max - min) / mean of the magnitudes of that sign's symbols; the
+    larger of the two is returned.
+    """
+    outputs = np.asarray(outputs, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    if len(outputs) != len(signs):
+        raise MeasureError("one sign is needed for each held output")
+    spreads = []
+    for sign in (1, -1):
+        magnitudes = sign * outputs[signs == sign]
+        if len(magnitudes) < 2:
+            raise MeasureError(f"the pattern holds fewer than two symbols of sign {sign:+d}")
+        if np.any(magnitudes <= 0):
+            raise MeasureError(f"a symbol of sign {sign:+d} was held with the wrong sign")
+        spreads.append(100 * (magnitudes.max() - magnitudes.min()) / magnitudes.mean())
+    return float(max(spreads))
+
+
+def sign_asymmetry(outputs, signs):
+    """Mean positive magnitude over mean negative magnitude, less one, in percent."""
+    outputs = np.asarray(outputs, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    positive = outputs[signs > 0]
+    negative = -outputs[signs < 0]
+    if len(positive) == 0 or len(negative) == 0 or len(outputs) != len(signs):
+        raise MeasureError("both signs are needed, with one sign for each held output")
+    if negative.mean() <= 0:
+        raise MeasureError("the negative symbols were held with the wrong sign")
+    return float(100 * (positive.mean() / negative.mean() - 1))
+
+
+def even_share(t, received, template, centres, signs, half=0.2e-9, step=1e-12):
+    """Correlation of the sign-independent part of the received waveform over that of its
+    sign-following part, both against the mean template, in percent.
+
+    The waveforms are cut out around each symbol's centre. Positive and negative
+    symbols are averaged apart; half their sum is the even part, half their difference
+    the odd part. A held output of A(1 + e) for positive and A(1 - e) for negative
+    symbols follows from an even share e.
+    """
+    signs = np.asarray(signs, dtype=float)
+    if len(centres) != len(signs) or not np.any(signs > 0) or not np.any(signs < 0):
+        raise MeasureError("both signs are needed, with one centre for each symbol")
+    offsets = np.arange(-half, half + step / 2, step)
+    cut = lambda wave, c: sample(t, wave, c + offsets)
+    positive = np.mean([cut(received, c) for c, s in zip(centres, signs) if s > 0], axis=0)
+    negative = np.mean([cut(received, c) for c, s in zip(centres, signs) if s < 0], axis=0)
+    shape = np.mean([cut(template, c) for c in centres], axis=0)
+    odd = np.sum((positive - negative) * shape)
+    if odd == 0:
+        raise MeasureError("the received waveform does not correlate with the template")
+    return float(100 * np.sum((positive + negative) * shape) / odd)
+
+
+def spread(t, wave, times):
+    """Largest less smallest value of a waveform over the given sample times."""
+    values = sample(t, wave, times)
+    return float(values.max() - values.min())
+
+
 def carry(t, differential, window_starts, lead=50e-12):
     """Largest differential magnitude just before each window opens."""
     values = sample(t, differential, np.asarray(window_starts) - lead)
