@@ -50,7 +50,7 @@ XClon    lond  lo_n  cap_cmim w=16u l=16u
 * ------------------------------------------------------------------------------
 
 Xmul     rf_p rf_n lo_p lo_n window x_p x_n rfb lob ibm vdd 0 multiplier
-Xint     x_p x_n window dump rfb lob cmr cmr ibi vdd 0 integrator
+Xint     x_p x_n window dump rfb lob cmr cmr vcm vcm ibi vdd 0 integrator
 
 XMcp     cdp   x_p   ctail 0   sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn     cdn   x_n   ctail 0   sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

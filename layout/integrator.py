@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import sys
 
 import pya
 
@@ -116,6 +115,9 @@ def ring(x1, y1, x2, y2, width=0.5, ptap=True):
         box("Cont", x2 - offset - 0.16, cy, x2 - offset, cy + 0.16)
 
 
+UNITS = {}
+
+
 def mos_unit(kind, w, l, ng, outer="even", dummy=False):
     """One PCell with its gate strap; 'outer' strips go up to a Metal2 bar
     above the strap, the others down to a Metal1 bar below the device."""
@@ -183,8 +185,6 @@ def mos_unit(kind, w, l, ng, outer="even", dummy=False):
     return UNITS[name]
 
 
-UNITS = {}
-
 
 def put(unit, x, y, flip=False):
     """Place a unit with its Activ from (x, y); flip puts the gate below."""
@@ -219,7 +219,7 @@ def passive(kind, name, x, y):
 BUS_NETS = ["vcm", "x_p", "vss", "x_n", "vdd", "gx", "gd", "dlp", "dln", "dg",
             "dgb", "dump", "window", "wbi", "vcas", "vload", "lr", "cm_rep",
             "cm_sense", "dr", "sr", "rf_bias", "lo_bias", "tail", "oa", "ibias",
-            "pv", "vcm_ref", "btail", "ba", "vcmr", "ncas"]
+            "pv", "vcm_ref", "btail", "ba", "vcmr", "ncas", "vcm_sense"]
 NARROW = ("x_p", "x_n")
 bus_top = 40.0
 BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
@@ -346,7 +346,7 @@ x, top_a = stack([("XMib", "even", ("ibias", "vss", "ibias")),
                   ("XMsvc", "even", ("ibias", "vss", "pv")),
                   ("XMbt", "even", ("ibias", "vss", "btail")),
                   ("XMba", "even", ("vcm_ref", "btail", "ba")),
-                  ("XMbb", "even", ("vcm", "btail", "vcm")),
+                  ("XMbb", "even", ("vcm_sense", "btail", "vcm")),
                   ("XMtail", "even", ("ibias", "vss", "tail")),
                   ("XMoa", "even", ("cm_sense", "tail", "oa")),
                   ("XMob", "even", ("vcm_ref", "tail", "vload")),
@@ -525,7 +525,7 @@ for net in BUS_NETS:
     taps = bus_taps[net]
     track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.3 if net in NARROW else 0.6)
 for net in ("x_p", "x_n", "window", "dump", "rf_bias", "lo_bias", "cm_rep", "cm_sense",
-            "ibias", "vdd", "vss"):
+            "vcm", "vcm_sense", "ibias", "vdd", "vss"):
     label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])
 
 ly.write(OUTPUT)

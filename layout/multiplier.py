@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import sys
 
 import pya
 
@@ -116,6 +115,9 @@ def ring(x1, y1, x2, y2, width=0.5, ptap=True):
         box("Cont", x2 - offset - 0.16, cy, x2 - offset, cy + 0.16)
 
 
+UNITS = {}
+
+
 def mos_unit(kind, w, l, ng, outer="even", dummy=False):
     """One PCell with its gate strap; 'outer' strips go up to a Metal2 bar
     above the strap, the others down to a Metal1 bar below the device."""
@@ -183,8 +185,6 @@ def mos_unit(kind, w, l, ng, outer="even", dummy=False):
     return UNITS[name]
 
 
-UNITS = {}
-
 
 def put(unit, x, y, flip=False):
     """Place a unit with its Activ from (x, y); flip puts the gate below."""
@@ -215,7 +215,7 @@ def passive(kind, name, x, y):
 # point-symmetric about the array centre, with a dummy unit at each row end.
 # Drains (x) face the middle channel, gates and sources face outward, so the
 # template lines never run beside x.
-QUAD_X, QUAD_Y = 129.0, 62.0
+QUAD_X, QUAD_Y = 137.0, 62.0
 GAP = 1.6
 quad = SIZE["XMqa1"]
 qunit = mos_unit("nmos", quad["w"] / 2, quad["l"], int(quad["ng"] / 2))
