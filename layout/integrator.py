@@ -213,13 +213,14 @@ def passive(kind, name, x, y):
 # ------------------------------------------------------------------------------
 
 # Every net between blocks of the layout runs on one Metal3 track of a bus
-# under the whole cell. x_p and x_n sit near the top, narrow, each between
-# two quiet tracks, so they neither couple to each other nor to a switching
-# line.
-BUS_NETS = ["vcm", "x_p", "vss", "x_n", "vdd", "gx", "gd", "dlp", "dln", "dg",
-            "dgb", "dump", "window", "wbi", "vcas", "vload", "lr", "cm_rep",
+# under the whole cell. x_p and x_n sit at the top, narrow, each between two
+# quiet tracks, and the lines that switch (window, dump and the switch
+# gates) at the bottom, so neither x node couples to the other or to a
+# switching line more than its partner does.
+BUS_NETS = ["vcm", "x_p", "vss", "x_n", "vdd", "vcas", "vload", "lr", "cm_rep",
             "cm_sense", "dr", "sr", "rf_bias", "lo_bias", "tail", "oa", "ibias",
-            "pv", "vcm_ref", "btail", "ba", "vcmr", "ncas", "vcm_sense"]
+            "pv", "vcm_ref", "btail", "ba", "vcmr", "ncas", "vcm_sense", "dlp",
+            "dln", "gx", "gd", "dg", "dgb", "dump", "window", "wbi"]
 NARROW = ("x_p", "x_n")
 bus_top = 40.0
 BUS = {net: bus_top - 1.2 * i for i, net in enumerate(BUS_NETS)}
@@ -250,25 +251,36 @@ def clear_of_columns(x, y):
     return x
 
 
-def capacitor(w, l, x, y, top_net, bottom_net):
+def capacitor(w, l, left, y, top_net, bottom_net, mirror=False):
     """A cmim whose plates both go down to the bus on Metal5: the bottom
-    plate straight down, the top plate from a TopMetal1 tab on the right."""
+    plate straight down from one edge, the top plate from a TopMetal1 tab
+    beyond the other edge (the right one, or the left when mirrored).
+    Returns the left edge for the next capacitor."""
     pcell = ly.create_cell("cmim", "SG13_dev", {"w": "%gu" % w, "l": "%gu" % l})
+    plate = pcell.dbbox_per_layer(L["TopMetal1"])
+    if mirror:
+        tx = clear_of_columns(left + 1.0, BUS[top_net])
+        x = tx + 2.6
+        bx = clear_of_columns(x + w - 0.5, BUS[bottom_net])
+        tab = (tx - 0.63, x + plate.left + 1.0)
+    else:
+        x = left + 0.6
+        tx = clear_of_columns(x + w + 2.6, BUS[top_net])
+        bx = clear_of_columns(x + 0.5, BUS[bottom_net])
+        tab = (x + plate.right - 1.0, tx + 0.63)
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
-    bx = clear_of_columns(x + 0.5, BUS[bottom_net])
     box("Metal5", bx - 0.5, y - 0.6, bx + 0.5, y)
     to_bus(bottom_net, bx, y - 0.3, 5)
+
     # The PCell insets its TopMetal1 on small plates; the tab shares its
     # lower edge, because a step near the corner reads as a width error.
-    plate = pcell.dbbox_per_layer(L["TopMetal1"])
-    tx = clear_of_columns(x + w + 2.6, BUS[top_net])
-    tab = min(plate.height(), 2.0)
-    ty = y + plate.bottom + 0.5 * tab
-    box("TopMetal1", x + plate.right - 1.0, y + plate.bottom, tx + 0.63, y + plate.bottom + tab)
+    height = min(plate.height(), 2.0)
+    ty = y + plate.bottom + 0.5 * height
+    box("TopMetal1", tab[0], y + plate.bottom, tab[1], y + plate.bottom + height)
     box("TopVia1", tx - 0.21, ty - 0.21, tx + 0.21, ty + 0.21)
     box("Metal5", tx - 0.5, ty - 0.31, tx + 0.5, ty + 0.31)
     to_bus(top_net, tx, ty, 5)
-    return tx + 2.0
+    return x + w + 1.6 if mirror else tx + 2.0
 
 
 def resistor(kind, name, x, nets):
@@ -292,10 +304,11 @@ def device_row(devices, x, y0, ptap, level):
     y = y0 + 2.2
     first = x
     height = 0
-    for name, outer, nets in devices:
+    for name, outer, nets, *share in devices:
         size = SIZE[name]
         kind = "nmos" if ptap else "pmos"
-        unit = mos_unit(kind, size["w"], size["l"], int(size["ng"]), outer)
+        width = size["w"] * (share[0] if share else 1.0)
+        unit = mos_unit(kind, width, size["l"], int(size["ng"]), outer)
         placed = put(unit, x, y, True)
         gate, outer_net, inner_net = nets
         box("Metal1", x - 0.9, placed["gate"][1], placed["gate"][0] + 0.1, placed["gate"][3])
@@ -365,13 +378,17 @@ x, top_b = stack([("XMi0n", "even", ("window", "vss", "wbi")),
                   ("XMdlp", "even", ("dlp", "vss", "dlp")),
                   ("XMdln", "even", ("dln", "vss", "dln")),
                   ("XMqr", "even", ("lo_bias", "dr", "cm_rep")),
-                  ("XMrr", "even", ("rf_bias", "sr", "dr"))],
+                  ("XMrr", "even", ("rf_bias", "sr", "dr")),
+                  ("XMe1n", "even", ("dump", "vss", "dgb")),
+                  ("XMe2n", "even", ("dgb", "vss", "dg"))],
                  [("XMi0p", "even", ("window", "vdd", "wbi")),
                   ("XMgxu", "even", ("window", "vdd", "gx")),
                   ("XMgdu", "even", ("wbi", "vdd", "gd")),
                   ("XMgdw", "even", ("window", "vcas", "gd")),
                   ("XMlr", "even", ("vload", "vdd", "lr")),
-                  ("XMsr", "even", ("vcas", "lr", "cm_rep"))], x)
+                  ("XMsr", "even", ("vcas", "lr", "cm_rep")),
+                  ("XMe1p", "even", ("dump", "vdd", "dgb")),
+                  ("XMe2p", "even", ("dgb", "vdd", "dg"))], x)
 bias_right = x
 
 # ------------------------------------------------------------------------------
@@ -480,31 +497,34 @@ for net in ("vload", "vdd"):
 # Dump switches and hold capacitors
 # ------------------------------------------------------------------------------
 
-x, top_d = stack([("XMdn1", "even", ("dg", "x_p", "x_n")),
-                  ("XMdn2", "even", ("dg", "x_p", "vcm")),
-                  ("XMdn3", "even", ("dg", "x_n", "vcm")),
-                  ("XMe1n", "even", ("dump", "vss", "dgb")),
-                  ("XMe2n", "even", ("dgb", "vss", "dg"))],
-                 [("XMdp1", "even", ("dgb", "x_p", "x_n")),
-                  ("XMdp2", "even", ("dgb", "x_p", "vcm")),
-                  ("XMdp3", "even", ("dgb", "x_n", "vcm")),
-                  ("XMe1p", "even", ("dump", "vdd", "dgb")),
-                  ("XMe2p", "even", ("dgb", "vdd", "dg"))], core_right + 6.0)
+# Dump switches alone in their stack, x_p's to the left and x_n's to the
+# right. The gates between x_p and x_n are drawn as two halves with source
+# and drain swapped, so the dump edge couples equally into both x nodes.
+x, top_d = stack([("XMdn2", "even", ("dg", "x_p", "vcm")),
+                  ("XMdn1", "even", ("dg", "x_p", "x_n"), 0.5),
+                  ("XMdn1", "even", ("dg", "x_n", "x_p"), 0.5),
+                  ("XMdn3", "even", ("dg", "x_n", "vcm"))],
+                 [("XMdp2", "even", ("dgb", "x_p", "vcm")),
+                  ("XMdp1", "even", ("dgb", "x_p", "x_n"), 0.5),
+                  ("XMdp1", "even", ("dgb", "x_n", "x_p"), 0.5),
+                  ("XMdp3", "even", ("dgb", "x_n", "vcm"))], core_right + 6.0)
 
-# Each hold capacitor is split in two square halves of its area, placed
-# p n n p around the coupling pair. Halves of half the length would fail
-# TopMetal1 width, because the PCell shrinks the top plate on short sides.
+# Each hold capacitor is split in two square halves of its area (halves of
+# half the length would fail TopMetal1 width, because the PCell shrinks the
+# top plate on short sides). The row reads p n gd-p | gd-n p n, the right
+# half the mirror of the left with p and n swapped and the tabs outward, so
+# gd couples equally into both x nodes.
 hold = SIZE["XCip"]
 half = round((0.5 * hold["w"] * hold["l"]) ** 0.5, 2)
 coupling = SIZE["XCnp"]
 x += 2.0
-for w, l, top_net, bottom_net in ((half, half, "x_p", "vss"),
-                                  (half, half, "x_n", "vss"),
-                                  (coupling["w"], coupling["l"], "gd", "x_p"),
-                                  (coupling["w"], coupling["l"], "gd", "x_n"),
-                                  (half, half, "x_n", "vss"),
-                                  (half, half, "x_p", "vss")):
-    x = capacitor(w, l, x + 0.6, floor + 2.0, top_net, bottom_net)
+for w, l, top_net, bottom_net, mirror in ((half, half, "x_p", "vss", True),
+                                          (half, half, "x_n", "vss", True),
+                                          (coupling["w"], coupling["l"], "gd", "x_p", True),
+                                          (coupling["w"], coupling["l"], "gd", "x_n", False),
+                                          (half, half, "x_p", "vss", False),
+                                          (half, half, "x_n", "vss", False)):
+    x = capacitor(w, l, x, floor + 2.0, top_net, bottom_net, mirror)
 
 # ------------------------------------------------------------------------------
 # Reference capacitors
@@ -515,12 +535,14 @@ x = 4.0
 y = max(top_a, top_b, top_d, high["vdd"]) + 3.0
 for name, net in (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref")):
     size = SIZE[name]
-    x = capacitor(size["w"], size["l"], x + 0.6, y, net, "vss")
+    x = capacitor(size["w"], size["l"], x, y, net, "vss")
 
 # ------------------------------------------------------------------------------
 # Bus tracks and ports
 # ------------------------------------------------------------------------------
 
+# x_p and x_n tracks both span the pair's joint extent
+bus_taps["x_p"] = bus_taps["x_n"] = bus_taps["x_p"] + bus_taps["x_n"]
 for net in BUS_NETS:
     taps = bus_taps[net]
     track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.3 if net in NARROW else 0.6)
