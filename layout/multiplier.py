@@ -234,13 +234,13 @@ ROWS = [(row1_y, True, ["a1", "a2", "b1", "b2"]),
 
 # middle channel: x_n low, x_p high
 x_track = {"x_n": row1_y + finger + 1.35, "x_p": row1_y + finger + 2.55}
-# outer channels, from the ring outward
+# Outer channels, from the ring outward. dp and dn sit 2.4 um beyond the
+# template pair and 2.4 um apart, and the template pair swaps order between
+# the two channels, so each of dp and dn sees lo_p and lo_n equally.
 outer_nets = ["lo_p", "lo_n", "dp", "dn"]
-# dp and dn sit 2.4 um beyond the template pair and 2.4 um apart, to keep
-# both the template and the other side's signal off them
 offsets = [3.3, 4.5, 6.9, 9.3]
 bottom_track = {net: row1_y - offsets[i] for i, net in enumerate(outer_nets)}
-top_track = {net: row2_y + finger + offsets[i] for i, net in enumerate(outer_nets)}
+top_track = {net: row2_y + finger + offsets[i] for i, net in enumerate(["lo_n", "lo_p", "dp", "dn"])}
 
 for row_y, flip, names in ROWS:
     tracks = bottom_track if flip else top_track
@@ -262,11 +262,13 @@ for row_y, flip, names in ROWS:
 
 ring(QUAD_X - 1.5, row1_y - 2.3, quad_right + 1.5, row2_y + finger + 2.3)
 
-# channel tracks, joined on the left by Metal4 columns
-COLUMN_X = {"lo_p": QUAD_X - 3.2, "lo_n": QUAD_X - 4.4, "dp": QUAD_X - 6.8, "dn": QUAD_X - 9.2}
+# channel tracks, joined by Metal4 columns: the template pair on the left,
+# dp and dn on the right beyond the ends of the x tracks
+COLUMN_X = {"lo_p": QUAD_X - 3.2, "lo_n": QUAD_X - 4.4,
+            "dp": quad_right + 5.6, "dn": quad_right + 8.0}
 for net in outer_nets:
-    track(bottom_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
-    track(top_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
+    for y in (bottom_track[net], top_track[net]):
+        track(y, min(COLUMN_X[net], QUAD_X + 2.0) - 0.2, max(COLUMN_X[net], quad_right - 1.0) + 0.2, 0.4)
     column(COLUMN_X[net], bottom_track[net], top_track[net])
 for net in ("x_n", "x_p"):
     track(x_track[net], QUAD_X + pitch, quad_right + 4.0)
@@ -328,7 +330,7 @@ box("Metal1", quad_right + 1.0, ring_top - 0.5, quad_right + 1.5, row1_y - 1.8)
 
 # dp and dn reach the quad's columns
 for net in ("dp", "dn"):
-    track(mid_track[net], COLUMN_X[net] - 0.2, quad_right - 1.0, 0.4)
+    track(mid_track[net], QUAD_X + 2.0, COLUMN_X[net] + 0.2, 0.4)
     column(COLUMN_X[net], mid_track[net], bottom_track[net])
 
 # hold and vdd of the dummy path go left to their columns
