@@ -6,7 +6,7 @@ Multiplier conversion gain with a running template
 * RF and template are sines of one frequency. The gain is the magnitude of
 * the DC differential output current per volt of differential RF, taken from
 * a run with the template in phase and one with it a quarter period late, so
-* delays inside the cell do not matter. The quarter period is a delay rather
+* delays inside the cell do not matter, less a run without RF. The quarter period is a delay rather
 * than a phase, because a phase moves the template's level at the operating
 * point and charges its coupling capacitors to a false bias.
 .param freq = 6.25g
@@ -50,25 +50,35 @@ Vxn      x_n   0     {vx}
 .control
 save i(vxp) i(vxn)
 
-* average over ten periods after 1 ns of settling
-tran 1p 2.6n
+* average over eight periods after 1 ns of settling
+tran 1p 2.28n
 let idiff = i(vxp) - i(vxn)
-meas tran iphase avg idiff from=1n to=2.6n
+meas tran iphase avg idiff from=1n to=2.28n
 let icommon = -0.5*(i(vxp) + i(vxn))
-meas tran iquad_ma avg icommon from=1n to=2.6n
+meas tran iquad avg icommon from=1n to=2.28n
 
 alterparam shift = 40p
 reset
-tran 1p 2.6n
+tran 1p 2.28n
 let idiff = i(vxp) - i(vxn)
-meas tran iquadrature avg idiff from=1n to=2.6n
+meas tran iquadrature avg idiff from=1n to=2.28n
+
+* the template alone: its feedthrough, mixed with itself, is an offset and
+* not gain
+alterparam arf = 0
+reset
+tran 1p 2.28n
+let idiff = i(vxp) - i(vxn)
+meas tran ioffset avg idiff from=1n to=2.28n
 
 * 0.04 V is the differential RF amplitude, 2 arf
-let gain_ms = 1000*sqrt(tran1.iphase^2 + iquadrature^2)/0.04
-let phase_deg = 180/pi*atan(iquadrature/tran1.iphase)
-let quad_current_ma = 1000*tran1.iquad_ma
+let inphase = tran1.iphase - ioffset
+let inquadrature = tran2.iquadrature - ioffset
+let gain_ms = 1000*sqrt(inphase^2 + inquadrature^2)/0.04
+let offset_ua = 1e6*ioffset
+let quad_current_ma = 1000*tran1.iquad
 echo "gain_ms = $&gain_ms"
-echo "phase_deg = $&phase_deg"
+echo "offset_ua = $&offset_ua"
 echo "quad_current_ma = $&quad_current_ma"
 rusage time
 .endc
