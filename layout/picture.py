@@ -16,7 +16,7 @@ for cell, width in (("multiplier", 1200), ("integrator", 1200)):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
-    box = view.box()
-    height = int(width * box.height() / box.width()) + 1
+    box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+    height = int(width * box.height() / box.width())
+    view.zoom_box(box)
     view.save_image(os.path.join(ROOT, "doc", cell + ".png"), width, height)
