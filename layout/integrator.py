@@ -268,6 +268,7 @@ def capacitor(w, l, left, y, top_net, bottom_net, mirror=False):
         tx = clear_of_columns(x + w + 2.6, BUS[top_net])
         bx = clear_of_columns(x + 0.5, BUS[bottom_net])
         tab = (x + plate.right - 1.0, tx + 0.63)
+    assert x - 0.1 <= bx <= x + w + 0.1, "bottom plate strip left its plate"
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
     box("Metal5", bx - 0.5, y - 0.6, bx + 0.5, y)
     to_bus(bottom_net, bx, y - 0.3, 5)
@@ -407,12 +408,32 @@ load = SIZE["XMlp"]
 lunit = mos_unit("pmos", load["w"] / 8, load["l"], int(load["ng"] / 8))
 ldummy = mos_unit("pmos", 2 * load["w"] / load["ng"], load["l"], 2, dummy=True)
 
-core_x = bias_right + 8.0
+# The reference capacitors' band, drawn last above everything, takes its
+# plates down to the bus on Metal5; the core starts where that band ends,
+# so those strips never cross the hold capacitors over the switch row (16 um
+# are kept for strips that step aside from a Metal4 column).
+REFERENCE_CAPS = (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref"))
+band_end = 20.0 + sum(SIZE[name]["w"] + 5.2 for name, net in REFERENCE_CAPS)
 load_width = 2 * ldummy["width"] + 8 * lunit["width"] + 9 * GAP
 switch_width = 2 * sdummy["width"] + 8 * sunit["width"] + 9 * GAP
+core_x = max(bias_right + 8.0, band_end + 5.0 - 0.5 * (load_width - switch_width))
 switch_x = core_x + 0.5 * (load_width - switch_width)
 switch_y = floor + 2.5
-load_y1 = switch_y + 21.05
+
+# Dump switches alone in their stack, x_p's to the left and x_n's to the
+# right. The gates between x_p and x_n are drawn as two halves with source
+# and drain swapped, so the dump edge couples equally into both x nodes.
+dump_right, top_d = stack([("XMdn2", "even", ("dg", "x_p", "vcm")),
+                  ("XMdn1", "even", ("dg", "x_p", "x_n"), 0.5),
+                  ("XMdn1", "even", ("dg", "x_n", "x_p"), 0.5),
+                  ("XMdn3", "even", ("dg", "x_n", "vcm"))],
+                 [("XMdp2", "even", ("dgb", "x_p", "vcm")),
+                  ("XMdp1", "even", ("dgb", "x_p", "x_n"), 0.5),
+                  ("XMdp1", "even", ("dgb", "x_n", "x_p"), 0.5),
+                  ("XMdp3", "even", ("dgb", "x_n", "vcm"))], switch_x + switch_width + 3.5)
+
+# the load block clears the dump stack with its lower channel
+load_y1 = max(switch_y + 21.05, top_d + 9.5)
 finger = lunit["finger"]
 load_y2 = load_y1 + finger + 3.9
 core_right = core_x + load_width
@@ -482,7 +503,8 @@ box("NWell", core_x - 1.8, load_y1 - 2.6, core_right + 1.8, load_y2 + finger + 2
 drop(core_x - 1.25, load_y1 - 2.05, 1, low["vdd"])
 
 # channel tracks and the columns that join them, lp on the left, ln on the right
-side_x = {"lp": core_x - 3.2, "vload": core_x - 4.4, "ln": core_right + 3.2, "vdd": core_right + 4.4}
+side_x = {"lp": core_x - 3.2, "vload": core_x - 4.4, "ln": core_right + 3.2,
+          "vdd": max(core_right + 4.4, dump_right + 1.0)}
 for net in ("lp", "ln"):
     track(middle[net], min(side_x[net], core_x + 2.0) - 0.3, max(side_x[net], core_right - 2.0) + 0.3)
     track(low[net], min(side_x[net], switch_x) - 0.3, max(side_x[net], switch_x + switch_width) + 0.3)
@@ -494,37 +516,27 @@ for net in ("vload", "vdd"):
     to_bus(net, side_x[net], low[net], 4)
 
 # ------------------------------------------------------------------------------
-# Dump switches and hold capacitors
+# Hold capacitors
 # ------------------------------------------------------------------------------
-
-# Dump switches alone in their stack, x_p's to the left and x_n's to the
-# right. The gates between x_p and x_n are drawn as two halves with source
-# and drain swapped, so the dump edge couples equally into both x nodes.
-x, top_d = stack([("XMdn2", "even", ("dg", "x_p", "vcm")),
-                  ("XMdn1", "even", ("dg", "x_p", "x_n"), 0.5),
-                  ("XMdn1", "even", ("dg", "x_n", "x_p"), 0.5),
-                  ("XMdn3", "even", ("dg", "x_n", "vcm"))],
-                 [("XMdp2", "even", ("dgb", "x_p", "vcm")),
-                  ("XMdp1", "even", ("dgb", "x_p", "x_n"), 0.5),
-                  ("XMdp1", "even", ("dgb", "x_n", "x_p"), 0.5),
-                  ("XMdp3", "even", ("dgb", "x_n", "vcm"))], core_right + 6.0)
 
 # Each hold capacitor is split in two square halves of its area (halves of
 # half the length would fail TopMetal1 width, because the PCell shrinks the
 # top plate on short sides). The row reads p n gd-p | gd-n p n, the right
 # half the mirror of the left with p and n swapped and the tabs outward, so
-# gd couples equally into both x nodes.
+# gd couples equally into both x nodes. It lies over the switch row, which
+# uses no metal above Metal3, so the x bus run stays as short as the
+# switches and the dump stack beside them.
 hold = SIZE["XCip"]
 half = round((0.5 * hold["w"] * hold["l"]) ** 0.5, 2)
 coupling = SIZE["XCnp"]
-x += 2.0
+x = switch_x - 3.0
 for w, l, top_net, bottom_net, mirror in ((half, half, "x_p", "vss", True),
                                           (half, half, "x_n", "vss", True),
                                           (coupling["w"], coupling["l"], "gd", "x_p", True),
                                           (coupling["w"], coupling["l"], "gd", "x_n", False),
                                           (half, half, "x_p", "vss", False),
                                           (half, half, "x_n", "vss", False)):
-    x = capacitor(w, l, x, floor + 2.0, top_net, bottom_net, mirror)
+    x = capacitor(w, l, x, switch_y + 1.0, top_net, bottom_net, mirror)
 
 # ------------------------------------------------------------------------------
 # Reference capacitors
@@ -533,9 +545,10 @@ for w, l, top_net, bottom_net, mirror in ((half, half, "x_p", "vss", True),
 # a band above everything else; their Metal5 strips pass over the rows
 x = 4.0
 y = max(top_a, top_b, top_d, high["vdd"]) + 3.0
-for name, net in (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref")):
+for name, net in REFERENCE_CAPS:
     size = SIZE[name]
     x = capacitor(size["w"], size["l"], x, y, net, "vss")
+assert x < switch_x - 3.0, (x, switch_x)
 
 # ------------------------------------------------------------------------------
 # Bus tracks and ports
