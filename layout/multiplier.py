@@ -268,8 +268,8 @@ COLUMN_X = {"lo_p": QUAD_X - 3.2, "lo_n": QUAD_X - 4.4,
             "dp": quad_right + 5.6, "dn": quad_right + 8.0}
 for net in outer_nets:
     for y in (bottom_track[net], top_track[net]):
-        track(y, min(COLUMN_X[net], QUAD_X + 2.0) - 0.2, max(COLUMN_X[net], quad_right - 1.0) + 0.2, 0.4)
-    column(COLUMN_X[net], bottom_track[net], top_track[net])
+        track(y, min(COLUMN_X[net], QUAD_X + 2.0) - 0.2, max(COLUMN_X[net], quad_right - 1.0) + 0.2, 0.3)
+    column(COLUMN_X[net], bottom_track[net], top_track[net], 0.4)
 for net in ("x_n", "x_p"):
     track(x_track[net], QUAD_X + pitch, quad_right + 4.0)
     label(net, "Metal3", quad_right + 3.5, x_track[net])
@@ -330,8 +330,8 @@ box("Metal1", quad_right + 1.0, ring_top - 0.5, quad_right + 1.5, row1_y - 1.8)
 
 # dp and dn reach the quad's columns
 for net in ("dp", "dn"):
-    track(mid_track[net], QUAD_X + 2.0, COLUMN_X[net] + 0.2, 0.4)
-    column(COLUMN_X[net], mid_track[net], bottom_track[net])
+    track(mid_track[net], QUAD_X + 2.0, COLUMN_X[net] + 0.2, 0.3)
+    column(COLUMN_X[net], mid_track[net], bottom_track[net], 0.4)
 
 # hold and vdd of the dummy path go left to their columns
 COLUMN_X["hold"] = QUAD_X - 10.6
