@@ -168,14 +168,16 @@ def mos_unit(kind, w, l, ng, outer="even", dummy=False):
 
     bar = None
     if up:
+        # Two vias at the strap end of each strip; Metal2 along the whole
+        # finger added its coupling to the other strips (x to dp in the quad).
         for a, b in up:
             c = 0.5 * (a + b)
-            box("Metal1", c - 0.105, 0.1, c + 0.105, finger - 0.1, cell)
-            vy = 0.15
-            while vy + 0.19 <= finger - 0.15 + 1e-6:
-                box("Via1", c - 0.095, vy, c + 0.095, vy + 0.19, cell)
-                vy += 0.41
-            box("Metal2", c - 0.1, 0.1, c + 0.1, finger + 1.15, cell)
+            y1 = max(0.1, finger - 0.96)
+            box("Metal1", c - 0.105, y1, c + 0.105, finger - 0.1, cell)
+            for vy in (finger - 0.34, finger - 0.75):
+                if vy >= y1 + 0.05 - 1e-6:
+                    box("Via1", c - 0.095, vy, c + 0.095, vy + 0.19, cell)
+            box("Metal2", c - 0.1, y1, c + 0.1, finger + 1.15, cell)
         bar = (min(up[0][0] - 0.05, 0.5 * (up[0][0] + up[-1][1]) - 0.3), finger + 0.85,
                max(up[-1][1] + 0.05, 0.5 * (up[0][0] + up[-1][1]) + 0.3), finger + 1.15)
         box("Metal2", *bar, cell=cell)
