@@ -399,15 +399,17 @@ bias_right = x
 # ------------------------------------------------------------------------------
 
 # The steering switches sit in one row, gates down, the x pair in the middle
-# and the dummy-load pair outside it. The loads form two rows above, each
-# split in eight units and placed as a checkerboard, with their drains (lp,
-# ln) meeting in the middle channel.
+# and the dummy-load pair outside it, each one unit of an even number of
+# fingers with x on the inner strips: a split into odd halves put an edge
+# strip, with its full junction perimeter, on x. The loads form two rows
+# above, each split in ten units of four fingers and placed point-symmetric,
+# with their drains (lp, ln) on inner strips meeting in the middle channel.
 GAP = 1.6
 switch = SIZE["XMsxp"]
-sunit = mos_unit("pmos", switch["w"] / 2, switch["l"], int(switch["ng"] / 2))
+sunit = mos_unit("pmos", switch["w"], switch["l"], int(switch["ng"]), "odd")
 sdummy = mos_unit("pmos", 2 * switch["w"] / switch["ng"], switch["l"], 2, dummy=True)
 load = SIZE["XMlp"]
-lunit = mos_unit("pmos", load["w"] / 8, load["l"], int(load["ng"] / 8))
+lunit = mos_unit("pmos", load["w"] / 10, load["l"], int(load["ng"] / 10))
 ldummy = mos_unit("pmos", 2 * load["w"] / load["ng"], load["l"], 2, dummy=True)
 
 # The reference capacitors' band, drawn last above everything, takes its
@@ -416,8 +418,8 @@ ldummy = mos_unit("pmos", 2 * load["w"] / load["ng"], load["l"], 2, dummy=True)
 # are kept for strips that step aside from a Metal4 column).
 REFERENCE_CAPS = (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref"))
 band_end = 20.0 + sum(SIZE[name]["w"] + 5.2 for name, net in REFERENCE_CAPS)
-load_width = 2 * ldummy["width"] + 8 * lunit["width"] + 9 * GAP
-switch_width = 2 * sdummy["width"] + 8 * sunit["width"] + 9 * GAP
+load_width = 2 * ldummy["width"] + 10 * lunit["width"] + 11 * GAP
+switch_width = 2 * sdummy["width"] + 4 * sunit["width"] + 5 * GAP
 core_x = max(bias_right + 8.0, band_end + 5.0 - 0.5 * (load_width - switch_width))
 switch_x = core_x + 0.5 * (load_width - switch_width)
 switch_y = floor + 2.5
@@ -452,7 +454,7 @@ unit = put(sdummy, x, switch_y, True)
 box("Metal1", x - 1.0, unit["gate"][1], unit["gate"][0], unit["gate"][3])
 box("Metal1", x - 1.0, unit["inner"][1], unit["inner"][0], unit["inner"][3])
 x += sdummy["width"] + GAP
-for name in ("dp", "xp", "xn", "dn", "dn", "xn", "xp", "dp"):
+for name in ("dp", "xp", "xn", "dn"):
     drain, gate, source = SWITCH_NETS[name]
     unit = put(sunit, x, switch_y, True)
     gx = x - GAP / 2
@@ -471,7 +473,7 @@ via(switch_x - 1.25, switch_y - 2.05, 1, 2)
 to_bus("vdd", switch_x - 1.25, switch_y - 2.05, 2)
 
 # load rows: drains to the middle channel, gates and sources outward
-ROWS = [(load_y1, True, "pnnppnnp"), (load_y2, False, "nppnnppn")]
+ROWS = [(load_y1, True, "pnnppnnppn"), (load_y2, False, "nppnnppnnp")]
 for row_y, flip, sides in ROWS:
     tracks = low if flip else high
     x = core_x
@@ -560,7 +562,7 @@ assert x < switch_x - 3.0, (x, switch_x)
 bus_taps["x_p"] = bus_taps["x_n"] = bus_taps["x_p"] + bus_taps["x_n"]
 for net in BUS_NETS:
     taps = bus_taps[net]
-    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.3 if net in NARROW else 0.6)
+    track(BUS[net], min(taps) - 0.5, max(taps) + 0.5, 0.4 if net in NARROW else 0.6)
 for net in ("x_p", "x_n", "window", "dump", "rf_bias", "lo_bias", "cm_rep", "cm_sense",
             "vcm", "vcm_sense", "ibias", "vdd", "vss"):
     label(net, "Metal3", min(bus_taps[net]) - 0.2, BUS[net])

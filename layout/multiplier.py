@@ -260,7 +260,7 @@ for row_y, flip, names in ROWS:
         box("Metal1", gx - 0.2, unit["gate"][1], unit["gate"][0] + 0.1, unit["gate"][3])
         drop(gx, unit["gate_y"], 1, tracks[gate])
         drop(x + 0.5 * qunit["width"], unit["outer_y"], 2, tracks[source], 0.6)
-        drop(unit["taps"][1 if flip else -2], unit["inner_y"], 1, x_track[drain], 0.6)
+        drop(unit["taps"][1 if flip else -2], unit["inner_y"], 1, x_track[drain], 0.4)
 
 ring(QUAD_X - 1.5, row1_y - 2.3, quad_right + 1.5, row2_y + finger + 2.3)
 
@@ -273,7 +273,7 @@ for net in outer_nets:
         track(y, min(COLUMN_X[net], QUAD_X + 2.0) - 0.2, max(COLUMN_X[net], quad_right - 1.0) + 0.2, 0.3)
     column(COLUMN_X[net], bottom_track[net], top_track[net], 0.4)
 for net in ("x_n", "x_p"):
-    track(x_track[net], QUAD_X + pitch, quad_right + 4.0)
+    track(x_track[net], QUAD_X + pitch, quad_right + 4.0, 0.4)
     label(net, "Metal3", quad_right + 3.5, x_track[net])
 
 # ------------------------------------------------------------------------------
