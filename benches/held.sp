@@ -1,6 +1,6 @@
 Integrator held output for a known differential charge
 * ==============================================================================
-* hold.sp    Held output of the integrator per charge from the quad
+* held.sp    Held output of the integrator per charge from the quad
 * ==============================================================================
 
 * The multiplier's schematic drives the drawn integrator with one correlated
