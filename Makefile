@@ -31,11 +31,17 @@ crossings:
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: build/gds/multiplier.gds build/gds/integrator.gds
+layout: build/gds/multiplier.gds build/gds/integrator.gds build/lvs/multiplier.sp build/lvs/integrator.sp
 
 build/gds/%.gds: layout/%.py circuits/%.sp
 	@mkdir -p build/gds
 	klayout -zz -r $<
+
+# The drawn cells are compared with their schematics less the estimated wire
+# capacitors (Cw...), which stand in for the wiring that the layout draws.
+build/lvs/%.sp: circuits/%.sp
+	@mkdir -p build/lvs
+	sed '/^Cw/d' $< > $@
 
 pictures: layout
 	klayout -zz -r layout/picture.py
