@@ -8,8 +8,8 @@
 .subckt lna rf_in out tap feed base ibias iptat vdd vss
 
 * input coupling and base feed
-XCin     rf_in    feed     cap_cmim w=89.4u l=89.4u                ; 12 pF, under 5 ohm at 3.1 GHz
-XRsh     rf_in    vss      vss      rsil w=0.5u l=22u              ; 310 ohm, see below
+XCin     rf_in    feed     cap_cmim w=93.5u l=93.5u                ; 13 pF, under 4 ohm at 3.1 GHz
+XRsh     rf_in    vss      vss      rsil w=0.5u l=20.5u            ; 290 ohm, see below
 XRb      nbias    feed     vss      rppd w=0.5u l=5u               ; 2.6 kohm, adds about 0.1 dB of noise
 
 * The input loop carries no capacitor beyond the devices' own, because every
@@ -23,7 +23,7 @@ XRb      nbias    feed     vss      rppd w=0.5u l=5u               ; 2.6 kohm, a
 * the collector load resistive, which holds the input resistance flat against
 * the Miller current of Cjc, lifts the low-band gain, and lets mu exceed 1. Its
 * rsil spread (21 to 42 ohm over the corners) is part of the match budget.
-XRdamp   tap      vdd      vss      rsil w=10u l=44u               ; 31 ohm, 0.19 V at 6 mA
+XRdamp   tap      vdd      vss      rsil w=10u l=45u               ; 32 ohm, 0.19 V at 6 mA
 
 * input devices
 * Five Nx=10 devices instead of one Nx=4 to 8 device, so that the emitter

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt transformer prim_a prim_b sec_a sec_b sub
-+ lp=1.22n   ls=1.07n   k=0.45   q=8  fq=6.85e9
++ lp=1.24n   ls=1.06n   k=0.45   q=8  fq=6.85e9
 + cwind=10f  cpsub=15f  cssub=10f
 
 * windings
