@@ -83,6 +83,45 @@ the current. The noise figure row at slow_hot stays open. A bias that rises with
 temperature, more splitter current or neutralising Cjc from the splitter are the next
 candidates.
 
+1.7 Gain and noise falling with heat
+------------------------------------
+Gain fell from 15.1 dB at typical to 12.1 dB at slow_hot, and the noise figure rose from
+5.5 to 7.7 dB, because the npn13G2 and splitter currents were flat. Two experiments on
+the old design split the slow_hot loss into process and temperature, about half each
+(typical process at 85 C gave 6.65 dB, slow process at 27 C gave 6.56 dB), and 40 % more
+bias current gained only 0.5 dB. Most of the gain came from the match. The 0.48 pF at the
+base sat in front of the base resistance and robbed the devices of signal at the top of
+the band. Removing it cut the noise figure by about 2 dB but lifted S11 at 3.1 GHz to
+about -7 dB, which a 290 ohm rsil shunt, more damping and a longer primary recovered.
+The noise then moved to the splitter, which was widened to 240 um at the same current
+density. The LNA current now rises with absolute temperature (note 1.8). The noise
+figure reads 3.81 / 5.04 / 3.51 / 2.89 dB and the gain 15.20 / 12.34 / 14.57 / 15.27 dB at
+typical, slow_hot, slow_cold and fast_cold (benches ``noise`` and ``frontend``).
+
+1.8 Bias proportional to absolute temperature
+---------------------------------------------
+One Widlar stage from the bench current rose only 1.13 times from 27 to 85 C. Two stages
+in cascade, the second fed from the first, rise 1.18 times (pure PTAT gives 1.19), and as
+neither has a loop of its own the cell has one operating point and needs no start-up.
+The resistors are rppd, because rsil's coefficient of 3100 ppm/K would cancel the VT
+slope. The core's base current comes out of the mirror that feeds the diode reference,
+so the core carries about 8 % less current at slow_hot than the ratio implies.
+
+1.9 Damping resistor spread in rsil
+-----------------------------------
+The damping resistor in rsil runs from 17 to 34 ohm over the corners. In the old match
+this gave S11 of -7.43 dB and mu of 0.974 at fast_cold (benches ``frontend`` and
+``stability``), so the match was retuned around the spread.
+
+1.10 Gain at slow_hot short of the 14 dB aim
+--------------------------------------------
+Slow_hot gain is lowest at 10.6 GHz, where the collector resonance has moved down to
+about 9 GHz and the collector gain is only 9.0 dB. Nine variants (a smaller base
+capacitor, 20 % more splitter current, 15 % more LNA current, a 320 um splitter, less
+damping, a series input resistor, a 1/25 diode reference, less current at fast_cold)
+each traded the gain against S11 at fast_cold. The gain row holds with 2.3 dB of margin;
+a shunt inductor at the pad would widen the match but changes the architecture.
+
 2 Template generator
 ====================
 
@@ -391,17 +430,63 @@ failure above or from a simpler way to meet the same rule.
 
 * The bias block hands every block one 50 uA current, and each block builds its own
   references from it with replica devices referred to vss (the RF and quad references
-  in the multiplier, vcm and vcas in the integrator, the npn13G2 diode in the LNA). The
-  replicas then sit beside the devices they track.
-* The LNA uses five npn13G2 devices of Nx = 10 at 6.4 mA in total, not one device of
-  Nx = 4 to 8 at 4 mA (notes 1.3 and 1.6). Its collector sits 0.17 to 0.19 V below vdd
-  because of the damping resistor, and VCE stays at 0.914 V or more at 1.08 V.
-* The 25 ohm rppd damping resistor is placed inside the ``transformer`` cell, between
-  the primary and its vdd tap, because the primary and the splitter share the LNA's
-  output pin. Moving it into the LNA needs one more LNA pin for the tap, to be done
-  before the core is drawn.
+  in the multiplier, vcm and vcas in the integrator, the npn13G2 diode and the PTAT
+  cell in the LNA). The replicas then sit beside the devices they track.
+* The LNA uses five npn13G2 devices of Nx = 10, biased at a current that rises with
+  absolute temperature (1.17 mA per device at typical), not one device of Nx = 4 to 8 at
+  4 mA (notes 1.3, 1.6 and 1.7). The splitter's tail takes a share of that current.
+* The damping resistor sits in the LNA, between the primary's vdd tap and vdd, so the
+  ``transformer`` cell is the lumped winding model alone.
 * The multiplier has no NMOS steering switches. A dummy device on each quad source
-  node takes the RF current in hold (note 3.6), so no switch sits in the RF path.
-* The quad devices are 80/0.4 um (32 um2) instead of 80/0.28 um (note 3.9).
+  node takes the RF current in hold, with its gate at vdd (notes 3.6 and 3.11).
+* The quad devices are 120/0.4 um (48 um2) instead of 80/0.28 um (note 3.14).
+* The vcm buffer's feedback gate is a port of the integrator, joined to vcm in the top
+  cell, like the CMFB replica's drain, so that its loop can be broken in a bench.
 * The probe reads the RF current at the quad source nodes rather than at the RF port
   (note 4.1).
+
+6 Resistors
+===========
+
+rsil is used where its value and spread serve the circuit: the splitter loads, the LNA's
+damping resistor and input shunt, the RF pair's degeneration and the RF replicas. rppd is
+kept where rsil would take hundreds to thousands of squares or where its temperature
+coefficient of 3100 ppm/K would upset a level, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Resistor
+     - Value
+     - Reason it stays rppd
+   * - lna XR2
+     - 130 kohm
+     - about 18,600 rsil squares
+   * - lna XRb
+     - 2.6 kohm
+     - its drop must track 1/50 of XR2 to cancel the core's base current
+   * - lna XRptat1, XRptat2
+     - 2 and 3 kohm
+     - rsil's coefficient would cancel the VT slope of the PTAT cell
+   * - splitter XRf
+     - 10 kohm
+     - about 1,430 rsil squares for a bias low-pass
+   * - multiplier XRbp, XRbn
+     - 20 kohm
+     - RF gate bias, about 2,700 rsil squares each
+   * - multiplier XRlop, XRlon
+     - 5 kohm
+     - template gate bias, about 700 rsil squares each
+   * - multiplier XRrfilt
+     - 2 kohm
+     - bias filter, about 270 rsil squares
+   * - multiplier XRmargin, integrator XRcas
+     - 1.7 kohm, 380 ohm
+     - a margin voltage I R that must not move by 20 % over temperature
+   * - integrator XRcm, XRcmr
+     - 29 kohm
+     - vcm references, about 3,900 rsil squares each
+   * - integrator XRxr
+     - 5 kohm
+     - replica drain resistor, about 700 rsil squares
