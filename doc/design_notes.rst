@@ -490,3 +490,48 @@ coefficient of 3100 ppm/K would upset a level, as listed below.
    * - integrator XRxr
      - 5 kohm
      - replica drain resistor, about 700 rsil squares
+
+7 Layout of the core
+====================
+
+7.1 Traps of the kit's cells
+----------------------------
+Each of the faults below was met while drawing the multiplier and integrator with the
+kit's PCells and was cured as given.
+
+* A tap ring's pSD drawn as one filled box made the nmos inside it p+, which LVS read as
+  a short between a drain and vss. The implant is now drawn as a ring.
+* A gate or drain strap that leaves a tap ring on Metal1 shorts to the ring, so straps
+  leave on Metal2.
+* A via pad 0.06 um from a strip of the same net is an M1.b notch, and two 0.4 um pads
+  on a 0.3 um Metal3 track fail M3.b.
+* In mirrored rows with an odd strip count the first and last inner strips are one
+  strip, which shorted lp to ln. Units now have even finger counts, with x on the inner
+  strips.
+* LU.a wants an n-tap within 20 um of every pmos finger, and two n-wells of one net
+  0.4 um apart fail NW.b.
+* A cmim with a short side of 2.3 um gets a TopMetal1 plate only 1.26 um wide from the
+  PCell, which fails TM1.a, so every hold capacitor half is square.
+* Metal5 strips from large capacitors shorted vcm_ref to x_n where they crossed other
+  capacitors; they now run beside them.
+* An x_p to x_n dump gate drawn one way round left 2 mV after every dump; two halves
+  drawn in opposite sense remove it.
+* The drawn cells are compared with their schematics less the estimated wire
+  capacitors, which ``make layout`` strips into build/lvs/.
+
+7.2 Extracted core against the schematic
+----------------------------------------
+The extracted wiring is larger than the schematic's estimates: 24 fF on each x node in
+the multiplier and 40 to 42 fF in the integrator (estimated 35 fF in all), 66 to 68 fF on
+the quad sources (15 fF), 25 to 28 fF on the RF gates (5 fF), 37 fF on the template lines
+(10 fF) and 104 fF on the load drains (20 fF). About half of the excess sits inside the
+devices, where the PCells' Metal1 strips couple to each other. x is balanced within
+0.4 % in the multiplier and 1.9 fF in the integrator, and the template lines couple
+2.5 fF into each x node alike. The conversion gain of the drawn multiplier is 16 to
+20 % below its schematic (1.43 mS at slow_hot, bench ``conversion``), and the held output
+of the drawn integrator 4 to 11 % (bench ``held``). In the core bench run by hand with
+both extracted cells, x reads 386.6 fF at typical and 397.0 fF at slow_hot, above the
+350 fF bound, and the held output 108.9 and 76.1 mV (schematic 147.0 and 95.1 mV). The
+extracted cells also simulate four to five times slower, because they hold one device
+per finger. The receiver therefore still simulates the core's schematics, and the
+extracted core stands open in the pending list (``core_layout``).
