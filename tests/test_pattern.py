@@ -234,6 +234,24 @@ def test_missing_vector_is_named(written):
         plot["v(c)"]
 
 
+def test_pulse_centre_where_a_side_lobe_outgrows_the_main_lobe():
+    t = np.arange(0, 2e-9, 1e-12)
+    pulse = stimulus.gaussian_second_derivative(t - 1.0e-9, SIGMA)
+    side = -0.9 * np.exp(-0.5 * ((t - 0.93e-9) / 15e-12) ** 2)
+    for sign in (1, -1):
+        centre, value = pattern.pulse_centre(t, sign * (pulse + side), SIGMA, 0.8e-9, 1.3e-9)
+        assert centre == pytest.approx(1.0e-9, abs=3e-12)
+        assert np.sign(value) == sign
+        lobe, _ = pattern.main_lobe(t, sign * (pulse + side), 0.8e-9, 1.3e-9)
+        assert lobe == pytest.approx(0.93e-9, abs=3e-12)
+
+
+def test_pulse_centre_refuses_a_span_outside_the_run():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(pattern.MeasureError):
+        pattern.pulse_centre(t, t, SIGMA, 0.5e-9, 1.5e-9)
+
+
 def test_main_lobe_of_a_given_sign():
     t = np.arange(0, 2e-9, 1e-12)
     wave = -0.08 * np.exp(-0.5 * ((t - 1.0e-9) / 20e-12) ** 2) \

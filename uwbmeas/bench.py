@@ -191,8 +191,10 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     The RF current is read as the voltage between the quad's two source nodes, where
     both lobes meet. The RF port itself leads that point by the splitter's output
     resistance into the coupling capacitor and by the source node's own pole. The
-    filtered side lobe there is nearly as large as the main lobe, so the lobe of the
-    port's sign that follows the port's main lobe is taken. The template's main lobe is
+    pulse at the port is found by correlation with its shape, because its leading side
+    lobe can outgrow the main lobe at slow_hot. The filtered side lobe at the quad is
+    nearly as large as the main lobe, so the lobe of the port's sign that follows the
+    port's centre is taken. The template's main lobe is
     positive by construction, and under mismatch its side lobes can outgrow it, so only
     its positive lobe counts.
     """
@@ -200,8 +202,8 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     plot = run(corner, name, timing, receiver_file)
     t = np.real(plot["time"])
     source = timing.source(0)
-    port_time, port_value = pattern.main_lobe(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
-                                              source - 0.1e-9, source + 0.5e-9)
+    port_time, port_value = pattern.pulse_centre(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
+                                                 SIGMA, source - 0.1e-9, source + 0.5e-9)
     quad_time, quad_value = pattern.main_lobe(t, differential(plot, "v(xrx.xmult.dn)",
                                                               "v(xrx.xmult.dp)"),
                                               port_time - QUAD_LEAD, port_time + QUAD_LAG,

@@ -4,6 +4,7 @@
 
 import numpy as np
 
+from . import stimulus
 from .errors import MeasureError
 
 
@@ -43,6 +44,28 @@ def main_lobe(t, y, start=None, stop=None, sign=None):
         return t1, y1
     vertex = -b / (2 * a)
     return vertex, y1 + a * (vertex * vertex - t1 * t1) + b * (vertex - t1)
+
+
+def pulse_centre(t, y, sigma, start, stop, step=1e-12):
+    """Centre and signed value of the received pulse, by correlation with its shape.
+
+    The waveform is correlated with a second-derivative Gaussian of the given sigma at
+    every step between start and stop, and the centre of the largest magnitude is
+    taken. Band-pass filtering can make a side lobe larger than the main lobe, but the
+    whole pulse still matches its shape best at its centre, for either polarity.
+    """
+    t, y = _check(t, y)
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("pulse search span lies outside the waveform")
+    reach = 5 * sigma
+    grid = np.arange(start - reach, stop + reach + step / 2, step)
+    values = np.interp(grid, t, y)
+    offsets = step * np.arange(-round(reach / step), round(reach / step) + 1)
+    shape = stimulus.gaussian_second_derivative(offsets, sigma)
+    scores = np.correlate(values, shape, mode="valid")
+    centres = grid[: len(scores)] + reach
+    best = int(np.argmax(np.abs(scores)))
+    return float(centres[best]), float(np.interp(centres[best], t, y))
 
 
 def sample(t, y, times):
