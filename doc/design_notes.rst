@@ -422,6 +422,35 @@ typical). Every dump returns the x nodes' common-mode charge into vcm, which was
 with the pattern. A unity-gain OTA with 100 uA of tail now drives vcm, and the CMFB
 amplifier takes the quiet reference before the buffer.
 
+4.4 Output larger for positive symbols
+--------------------------------------
+Positive symbols are held about 10 % larger than negative ones at typical (bench
+``pattern``, ``sign_asymmetry_pct``). The LNA's npn13G2 stage rectifies part of the
+pulse, and the splitter, driven at one gate with the other at AC ground, passes that
+sign-independent bump on as a differential signal (about 8 mV against 204 mV of pulse at
+the RF port at typical). Weighed by the template at the quad sources it predicts an
+asymmetry of twice ``quad_even_share_pct``, which the bench prints beside the measured
+one (4.3 % and 10.5 % at typical, 5.1 % and 13.9 % at fast_cold, 0.6 % and 0.3 % at
+slow_cold, run ``pattern`` of the integrated design). The rest follows the x common
+mode, which moves with the RF current in the window (note 3.15). The asymmetry is
+printed and not removed: a balanced input to the splitter would need a balun, and the
+smaller symbol still clears the row.
+
+4.5 Offset read before the walk had settled
+-------------------------------------------
+The offset bench read its two symbols from the operating point, before the walk of note
+3.11, and divided by a nominal output up to 80 % above the pattern's steady state. It now
+sends one positive and one negative symbol first and reads the offset on the third
+symbol and the nominal output on the fourth, and prints both symbol numbers.
+
+4.6 Probe on the leading side lobe at slow_hot
+----------------------------------------------
+With the retuned front end the leading negative lobe at the RF port can outgrow the main
+lobe at slow_hot (-188 against +185 mV in offset sample 18), so the probe took the
+negative lobe at the quad, aligned the template 76 ps early and held -87.8 mV for a
+positive symbol. The probe now finds the pulse at the port by correlation with its
+shape, which picks the centre for either polarity.
+
 5 Departures from the plan
 ==========================
 

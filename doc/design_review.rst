@@ -148,3 +148,127 @@ the case, what was found, the change, and what covers it now.
        signal and the positive symbol at the comparator strobe, 1.00 ns after the pulse
        peak, after every steering switch has opened.
      - The ``offset`` row.
+
+3 Findings on the first transistor-level cut
+============================================
+
+The first transistor-level receiver was read as a design review, from its waveforms
+and netlists. Each finding is given below with its fix and the bench or row that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - The held output fell from symbol to symbol over nine symbols (typical 113 to
+       89 mV), because vcas, the kicked dummy gates, vload and the quad sources were
+       charged by every window edge.
+     - Dummy gates driven between the rails, vcas leg at 600 uA, stronger dump to vcm
+       and vcm buffer, lo_bias replica at 200 uA (design notes 3.11 to 3.13).
+     - Row ``pattern_walk`` (at most 3 % at every corner), the spread of each core
+       bias printed by bench ``pattern``, row ``startup_symbol``.
+   * - F2
+     - The offset bench read the first two symbols, before the walk of F1, and divided
+       by a nominal output up to 80 % above the steady state.
+     - A preamble of one positive and one negative symbol; the offset and the nominal
+       output are read on the third and fourth symbols, and the bench prints which.
+     - Bench ``offset`` (``offset_symbol``, ``nominal_symbol``); its nominal output
+       against the pattern's last symbol in section 5.
+   * - F3
+     - Under mismatch one sample gave 39.9 mV of output at slow_hot, and one template
+       at slow_cold had its main lobe at half height.
+     - The template generator's delay path sized for about 2 ps of tap-delay mismatch.
+     - Row ``offset_nominal`` (every one of 20 samples at least 80 mV, every corner),
+       the template bench's mismatch rows.
+   * - F4
+     - Gain fell from 15.1 to 12.1 dB and the noise figure rose from 5.5 to 7.7 dB
+       from typical to slow_hot, because every front-end current was flat.
+     - The LNA's bias current rises with absolute temperature, from two cascaded
+       Widlar stages fed by the bench current, and the splitter's tail takes a share of
+       it; the match was retuned for noise at slow_hot.
+     - Rows ``gain`` and ``noise_figure`` at every corner, row ``startup``.
+   * - F5
+     - Positive symbols gave +98 mV and negative -89 mV at typical.
+     - Cause found and printed, not removed (design notes 4.4).
+     - Bench ``pattern`` prints ``sign_asymmetry_pct`` and ``quad_even_share_pct``.
+   * - F6
+     - The vcm buffer is a feedback amplifier whose stability was not shown.
+     - Its feedback gate is a port joined to vcm in the top cell, so the bench can
+       break the loop at its output with its real load.
+     - Row ``vcm_phase_margin`` (at least 45 degrees, dump open and closed).
+   * - F7
+     - The startup bench saved neither the dummy gates nor the quad sources and could
+       not see F1.
+     - It saves every bias of the core and ends with a received symbol after the ramp,
+       compared with the same symbol from the operating point.
+     - Rows ``startup`` and ``startup_symbol``.
+   * - F8
+     - The transformer cell held the 25 ohm damping resistor of the LNA.
+     - The resistor moved into the LNA, which has a pin for the primary's tap.
+     - Benches ``frontend``, ``stability``; the planted winding fault.
+   * - F9
+     - rppd stood in 20 places, splitter loads and damping among them.
+     - rsil where its value and spread serve the circuit; the rppd kept are listed with
+       their reasons in the design notes (section 5).
+     - Benches ``frontend`` and ``noise`` at every corner.
+
+4 Review of the changed plan
+============================
+
+The changed plan for the core's biases, the front-end bias and the vcm buffer was read
+by a reviewer who had no part in it and got only the specification and the changed
+plan. The cases below are the reviewer's, with the answer that was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Answer
+     - Covered by
+   * - C1
+     - serious
+     - With lo_bias at 0.95 V a buffered hold level for the dummy gates would need
+       1.12 to 1.19 V at the slow corners, above the 1.08 V supply, and at the rail
+       the quad would still carry 42 to 119 uA in hold.
+     - lo_bias is 0.69 to 0.74 V in the circuit, not the 0.95 V of the plan. The dummy
+       gates are driven to vdd itself in hold, where the quad keeps at most 0.61 % of
+       the RF current (ff, 1.08 V, 85 C) with x at its lowest level.
+     - Row ``quad_hold`` (bench ``hold``, at most 1 %), crossings.
+   * - C2
+     - Swinging 1.2 pF of dummy gate from 0 V to a buffered level each symbol takes
+       1.4 pC, more than twice the plan's budget, and a 134 pF reservoir.
+     - No buffer: the gates swing between the rails, so the charge comes from vdd
+       through one inverter.
+     - Row ``power``, bench ``pattern`` (``dp_spread_mv``, ``dn_spread_mv``).
+   * - C3
+     - A PMOS source follower cannot sink at vcas of 0.23 V (0.03 uA at typical).
+     - No follower: the replica diode's leg runs at 600 uA, so the drivers' 70 uA move
+       vcas by about 11 mV.
+     - Bench ``pattern`` (``vcas_spread_mv``), row ``pattern_walk``.
+   * - C4
+     - 0.64 pC of gate charge per symbol moves a 7 pF vcas by 91 mV.
+     - The 600 uA leg's diode (about 8 mS) restores vcas within a nanosecond, well
+       before the next window.
+     - Bench ``pattern`` (``vcas_spread_mv``), row ``pattern_walk``.
+   * - B1
+     - An rsil resistor in a delta-VBE cell cancels the PTAT slope (tc1 of 3100 ppm/K).
+     - Both resistors of the PTAT cell are rppd (tc1 of 170 ppm/K); rsil serves only
+       where its spread is part of the match budget (damping, shunt, splitter loads).
+     - Rows ``gain`` and ``noise_figure`` at slow_hot, bench ``frontend`` (LNA current
+       at every corner).
+   * - B2
+     - A delta-VBE cell with a diode-connected PMOS mirror stacks 1.66 V at slow_cold
+       against 1.08 V.
+     - No delta-VBE loop is built. Two Widlar stages in cascade are fed by the bench
+       current, so the cell has one operating point and needs no start-up, and its
+       stack is one VBE below a PMOS mirror.
+     - Row ``startup`` at every corner (the LNA and splitter biases are among the
+       settled nodes), crossings.
