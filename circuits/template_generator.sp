@@ -30,9 +30,9 @@ XM d g s b sg13_lv_nmos w={w} l={l} ng={fingers} as={source_area} ad={drain_area
 XM d g s b sg13_lv_pmos w={w} l={l} ng={fingers} as={source_area} ad={drain_area} ps={source_perimeter} pd={drain_perimeter}
 .ends template_pmos
 
-.subckt template_inverter in out vdd vss wn=1u wp=2u
-XMN out in vss vss template_nmos w={wn}
-XMP out in vdd vdd template_pmos w={wp}
+.subckt template_inverter in out vdd vss wn=1u wp=2u l=0.13u
+XMN out in vss vss template_nmos w={wn} l={l}
+XMP out in vdd vdd template_pmos w={wp} l={l}
 .ends template_inverter
 
 * Always-on transmission gate, matched to one inverter delay
@@ -61,21 +61,23 @@ XMNB out stop    vss vss template_nmos w={wn}
 * Only the falling edge of the slow node is starved, because only the
 * clock's rising edge is timed. The mirror device sits below the switch, so
 * that its gate sees the switching only through the drain overlap. The
-* sensing inverter is NMOS-heavy to hold its trip point up at the slow
-* corners, where the PMOS is weakest, and its output snaps the slow node
-* down through the regenerative pull-down. That pull-down is gated by the
-* input, so precharge never fights it. The output is the falling tap edge
-* after two inverters, because every inverter in this path adds its own
-* delay mismatch.
+* sensing inverter snaps the slow node down through the regenerative
+* pull-down, which is gated by the input so that precharge never fights it.
+* The output is the falling tap edge after two inverters.
+*
+* The kit draws 2 nm of length mismatch per device whatever its area, which
+* is 1.5 % of a minimum length and sets most of the tap delay spread. The
+* sensing pair is therefore drawn long, and it is PMOS-heavy so that it
+* trips while the mirror is still saturated.
 .subckt template_starved in out_b nbias vdd vss side=2u
-XMP  slow in    vdd   vdd template_pmos w=3u            $ precharge within a few ns
-XMN  slow in    mid   vss template_nmos w=12u           $ switch, keeps the mirror saturated
-XMS  mid  nbias vss   vss template_nmos w=32u l=1u      $ 8 x ibias, 32 um2 for 0.7 mV of threshold mismatch
-XMF  slow sense snap  vss template_nmos w=6u            $ regenerative pull-down
-XMG  snap in    vss   vss template_nmos w=6u            $ opens the feedback at precharge
-XCR  slow vss cap_cmim w={side} l={side}
-XIS  slow    sense   vdd vss template_inverter wn=6u   wp=4u      $ trip point mismatch against the ramp
-XIB  sense   out_b   vdd vss template_inverter wn=5.4u wp=10.8u   $ drives one tap buffer
+XMP  slow  in    vdd   vdd template_pmos w=6u                      $ precharge within a few ns
+XMN  slow  in    mid   vss template_nmos w=24u                     $ switch, keeps the mirror saturated
+XMS  mid   nbias vss   vss template_nmos w=128u l=2u               $ 16 x ibias, 256 um2
+XMF  slow  sense snap  vss template_nmos w=12u                     $ regenerative pull-down
+XMG  snap  in    vss   vss template_nmos w=12u                     $ opens the feedback at precharge
+XCR  slow  vss   cap_cmim w={side} l={side}
+XIS  slow  sense vdd   vss template_inverter wn=4u  wp=24u l=0.26u
+XIB  sense out_b vdd   vss template_inverter wn=18u wp=36u l=0.2u
 Cwire_sl slow    vss 1f
 Cwire_se sense   vss 1f
 .ends template_starved
@@ -111,59 +113,60 @@ Cwire_c  complement vss {3f*size}
 .subckt template_generator clk lo_p lo_n ibias vdd vss
 
 * Bias
-XMB ibias ibias vss vss sg13_lv_nmos w=4u  l=1u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ diode at the mirrors' length, 2 mV of threshold mismatch
+XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ diode at the mirrors' length, 1.4 mV of threshold mismatch
 XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
 
 * Input sharpening
-XIN0 clk   clk_b  vdd vss template_inverter wn=2u wp=4u     $ light load on the 100 ohm clock source
-XIN1 clk_b launch vdd vss template_inverter wn=6u wp=12u    $ drives four starved stages
+XIN0 clk   clk_b  vdd vss template_inverter wn=3u  wp=6u     $ light load on the 100 ohm clock source
+XIN1 clk_b launch vdd vss template_inverter wn=12u wp=24u    $ drives four starved stages
 
-* Parallel starved stages, one capacitor step of 37 fF per tau. The fixed
+* Parallel starved stages, one capacitor step of 108 fF per tau. The fixed
 * delay of the switch and the sensing inverters is common to every tap, so
 * the spacing is set mainly by the mirrored current and the steps.
-XS0 launch tap0 ibias vdd vss template_starved side=2u       $ 6 fF
-XS1 launch tap1 ibias vdd vss template_starved side=5.35u    $ 43 fF
-XS2 launch tap2 ibias vdd vss template_starved side=7.3u     $ 80 fF
-XS3 launch tap3 ibias vdd vss template_starved side=8.83u    $ 117 fF
+XS0 launch tap0 ibias vdd vss template_starved side=3.41u    $ 18 fF
+XS1 launch tap1 ibias vdd vss template_starved side=9.11u    $ 126 fF
+XS2 launch tap2 ibias vdd vss template_starved side=12.43u   $ 234 fF
+XS3 launch tap3 ibias vdd vss template_starved side=15.04u   $ 342 fF
 
 * The end taps carry one unit each and the inner taps three, but the end
 * buffers are two thirds of the inner size, because their narrower devices
 * would otherwise lag. The dummies give the end taps the input load of the
 * inner ones.
-XB0 tap0 true0 complement0 vdd vss template_tap size=7.1
-XB1 tap1 true1 complement1 vdd vss template_tap size=10.7
-XB2 tap2 true2 complement2 vdd vss template_tap size=10.7
-XB3 tap3 true3 complement3 vdd vss template_tap size=7.1
-XD0 tap0 dummy0 vdd vss template_inverter wn=8.9u wp=18u
-XD3 tap3 dummy3 vdd vss template_inverter wn=8.9u wp=18u
+XB0 tap0 true0 complement0 vdd vss template_tap size=8.16
+XB1 tap1 true1 complement1 vdd vss template_tap size=12.3
+XB2 tap2 true2 complement2 vdd vss template_tap size=12.3
+XB3 tap3 true3 complement3 vdd vss template_tap size=8.16
+XD0 tap0 dummy0 vdd vss template_inverter wn=10.3u wp=20.7u
+XD3 tap3 dummy3 vdd vss template_inverter wn=10.3u wp=20.7u
 
 * A NOR input is heavier than a NAND input. These dummies give each true
 * and complement pair the same load, so that their edges stay aligned.
-XL0 true0       load0 vdd vss template_inverter wn=8.1u wp=25.2u
-XL1 true1       load1 vdd vss template_inverter wn=8.1u wp=24u
-XL2 complement2 load2 vdd vss template_inverter wn=8.1u wp=24u
-XL3 complement3 load3 vdd vss template_inverter wn=8.1u wp=25.2u
+XL0 true0       load0 vdd vss template_inverter wn=9.29u wp=29u
+XL1 true1       load1 vdd vss template_inverter wn=9.29u wp=27.6u
+XL2 complement2 load2 vdd vss template_inverter wn=9.29u wp=27.6u
+XL3 complement3 load3 vdd vss template_inverter wn=9.29u wp=29u
 
-* Combining drivers, about 110 ohm into 108 fF per unit weight. The quad
-* at 80/0.6 um puts about 0.65 pF on each template node, and at slow_hot
-* the pulses only reach full swing with the drivers and the tap buffers
-* 1.35 times the size that served the 0.4 pF quad.
-XAD true0       complement1 drive_a_down vdd vss template_nand_driver wn=40.4u wp=40.4u
-XAU complement0 true1       drive_a_up   vdd vss template_nor_driver  wn=25.7u wp=88.2u
-XBD true1       complement2 drive_b_down vdd vss template_nand_driver wn=80.7u wp=80.7u
-XBU complement1 true2       drive_b_up   vdd vss template_nor_driver  wn=51.4u wp=176u
-XCD true2       complement3 drive_c_down vdd vss template_nand_driver wn=40.4u wp=40.4u
-XCU complement2 true3       drive_c_up   vdd vss template_nor_driver  wn=25.7u wp=88.2u
+* Combining drivers, about 95 ohm into 108 fF per unit weight. At slow_hot
+* the pulses are still shorter than the driver edges, so the main lobe is a
+* triangle and its height follows the tap spacing. The drivers and the tap
+* buffers are 1.55 times the size that served a 0.4 pF quad, which is as far
+* as the supply budget goes.
+XAD true0       complement1 drive_a_down vdd vss template_nand_driver wn=46.4u wp=46.4u
+XAU complement0 true1       drive_a_up   vdd vss template_nor_driver  wn=29.5u wp=102u
+XBD true1       complement2 drive_b_down vdd vss template_nand_driver wn=92.9u wp=92.9u
+XBU complement1 true2       drive_b_up   vdd vss template_nor_driver  wn=59.1u wp=203u
+XCD true2       complement3 drive_c_down vdd vss template_nand_driver wn=46.4u wp=46.4u
+XCU complement2 true3       drive_c_up   vdd vss template_nor_driver  wn=29.5u wp=102u
 
 * Cross-coupled pairs at an eighth of the driver strength hold each up and
 * down output together, because any skew between them appears directly as
 * common mode at the quad gates.
-XKAU drive_a_down drive_a_up   vdd vss template_inverter wn=4.6u wp=9.2u
-XKAD drive_a_up   drive_a_down vdd vss template_inverter wn=4.6u wp=9.2u
-XKBU drive_b_down drive_b_up   vdd vss template_inverter wn=9.2u wp=18.4u
-XKBD drive_b_up   drive_b_down vdd vss template_inverter wn=9.2u wp=18.4u
-XKCU drive_c_down drive_c_up   vdd vss template_inverter wn=4.6u wp=9.2u
-XKCD drive_c_up   drive_c_down vdd vss template_inverter wn=4.6u wp=9.2u
+XKAU drive_a_down drive_a_up   vdd vss template_inverter wn=5.29u wp=10.6u
+XKAD drive_a_up   drive_a_down vdd vss template_inverter wn=5.29u wp=10.6u
+XKBU drive_b_down drive_b_up   vdd vss template_inverter wn=10.6u wp=21.1u
+XKBD drive_b_up   drive_b_down vdd vss template_inverter wn=10.6u wp=21.1u
+XKCU drive_c_down drive_c_up   vdd vss template_inverter wn=5.29u wp=10.6u
+XKCD drive_c_up   drive_c_down vdd vss template_inverter wn=5.29u wp=10.6u
 
 * Summing capacitors, weights -1 +2 -1 on lo_p and the opposite on lo_n.
 * Every up plate is 7 % larger than its down plate, because the quad's gate
