@@ -117,8 +117,8 @@ XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.6
 XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
 
 * Input sharpening
-XIN0 clk   clk_b  vdd vss template_inverter wn=3u  wp=6u     $ light load on the 100 ohm clock source
-XIN1 clk_b launch vdd vss template_inverter wn=12u wp=24u    $ drives four starved stages
+XIN0 clk   clk_b  vdd vss template_inverter wn=6u  wp=12u l=0.26u   $ light load on the 100 ohm clock source
+XIN1 clk_b launch vdd vss template_inverter wn=24u wp=48u l=0.26u   $ drives four starved stages, long for the common delay spread
 
 * Parallel starved stages, one capacitor step of 108 fF per tau. The fixed
 * delay of the switch and the sensing inverters is common to every tap, so
