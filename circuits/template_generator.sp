@@ -67,8 +67,8 @@ XMNB out stop    vss vss template_nmos w={wn}
 *
 * The kit draws 2 nm of length mismatch per device whatever its area, which
 * is 1.5 % of a minimum length and sets most of the tap delay spread. The
-* sensing pair is therefore drawn long, and it is PMOS-heavy so that it
-* trips while the mirror is still saturated.
+* sensing pair is therefore drawn long, and it is PMOS-heavy to lift its
+* trip point at the slow corners.
 .subckt template_starved in out_b nbias vdd vss side=2u
 XMP  slow  in    vdd   vdd template_pmos w=6u                      $ precharge within a few ns
 XMN  slow  in    mid   vss template_nmos w=24u                     $ switch, keeps the mirror saturated
@@ -113,7 +113,7 @@ Cwire_c  complement vss {3f*size}
 .subckt template_generator clk lo_p lo_n ibias vdd vss
 
 * Bias
-XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ diode at the mirrors' length, 1.4 mV of threshold mismatch
+XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ diode at the mirrors' length, 1 mV of threshold mismatch
 XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
 
 * Input sharpening
