@@ -31,7 +31,8 @@ BENCHES = {
 
 def simulate(bench, corner):
     folder = OUT / f"{bench}.{corner}"
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+                           "-j", "1", "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     table = folder / "spec" / "table.md"
     rows = []
@@ -51,9 +52,9 @@ def rst(results):
         "",
         ".. This file is written by tools/crossings.py (make crossings); do not edit it.",
         "",
-        "Each block's shortest benches were run once on the schematic at the crossings of",
-        "the corners that the specification's ranges allow, with",
-        f"``signoff sim {CONFIG} BENCH --corner CROSSING``. The crossings are listed below.",
+        "Each block's shortest benches were run once on the schematic, without mismatch, at",
+        "the crossings of the corners that the specification's ranges allow, with",
+        f"``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``. The crossings are listed below.",
         "",
     ]
     lines += [f"* ``{name}``: {text}" for name, text in CROSSINGS.items()]
