@@ -167,7 +167,8 @@ bench now uses ``max_at``.
 
 2.8 Template below 300 mV with the longer quad
 ----------------------------------------------
-With the quad at 80/0.6 um each template node carries about 0.65 pF (an AC probe at
+With the quad at 80/0.6 um (the same gate area as the 120/0.4 um quad that replaced
+it) each template node carries about 0.65 pF (an AC probe at
 lo_p with the window open, 0.64 to 0.68 pF over the corners), and the peak fell to
 263 mV at slow_hot (bench ``template``). There the tap buffers gave 60 to 70 ps edges
 against taps 67 ps apart, so the combining drivers only reached half swing and every
@@ -242,6 +243,39 @@ cross half supply within 1 ps of each other. Wider NOR pull-downs aligned the pu
 ends at slow_hot (16.6 mV there) but left fast_cold at 35.6 mV, so they were not kept.
 At the ff, 1.08 V, 85 C crossing the common mode is 40.6 mV and the peak 266 mV, with the
 template's rest level at 0.50 V instead of 0.60 V.
+
+2.11 Tap spread set by length mismatch
+--------------------------------------
+The kit draws 2 nm of length mismatch per device whatever its area, 1.5 % of a 0.13 um
+gate. The old sensing inverter tripped near 0.3 V, where the mirror leaves saturation,
+and its output rose 126 ps after the slow node crossed half supply; the 5.4/10.8 um
+inverter after it drove about seven times its own gate width. Every picosecond of these
+slow stages carried the mismatch. A long, PMOS-heavy sensing pair (4/24 um at
+L = 0.26 um) and an 18/36 um second inverter at L = 0.2 um brought the tap spacing spread
+from 5.8 to 3.1 ps and the width spread from 12.8 to 7.3 ps (bench ``template``,
+slow_hot, 10 samples). Mirrors of 128/2 um at 16 times ibias moved the tap spacing
+spread only from 4.4 to 4.1 ps, but were kept, and input inverters at L = 0.26 um moved
+the leading crossing's spread from 5.1 to 4.4 ps. Long tap buffers raised their stage
+delay from 62 to 91 ps for almost no gain, and put the true and complement paths out of
+step (76 mV of common mode), so they were not kept. The 20-sample spreads at slow_hot
+are now 4.25 ps (leading), 5.56 ps (trailing) and 7.02 ps (width), with 303 mV in the
+worst sample, and the supply current is 1.94 mA at typical. The spread rows stay open.
+
+2.12 Template common mode at fast_cold
+--------------------------------------
+With the clock held low the template lines sit about 100 mV high before the window,
+drop by about 105 mV at the window edge as the quad's channel charge forms, and climb
+about 37 mV back over the interval that the bench measures, through the 5 kohm gate
+bias. The generator's own excursion above that baseline is 20.7 mV at fast_cold and
+27.1 mV at ff, 1.08 V, 85 C. Equal up and down plates moved fast_cold from 47 to 39 mV
+and typical from 17.3 to 18.5 mV, and were not kept.
+
+2.13 Peak at the fast and hot crossing
+--------------------------------------
+At ff, 1.08 V, 85 C the tap spacing is shortest (main lobe about 57 ps) while the buffers
+are as slow as at slow_hot, so the nominal peak is 310 mV and the worst of 20 samples
+204 mV (a deck cut from the template bench). A starve current that tracks the buffer
+delay is the candidate.
 
 3 Multiplier and integrator
 ===========================
