@@ -277,6 +277,18 @@ are as slow as at slow_hot, so the nominal peak is 310 mV and the worst of 20 sa
 204 mV (a deck cut from the template bench). A starve current that tracks the buffer
 delay is the candidate.
 
+2.14 Template latency settling along a pattern
+----------------------------------------------
+In the integrated receiver the template's main lobe arrives 3.6 ps later on the last
+symbols of a pattern than on the first at slow_cold (107.6 to 111.2 ps after the clock
+edge, settling over about eight symbols), and 2.6 ps later at typical (bench
+``pattern``, lobe times read from its waveforms). At slow_cold the refinement chose
++24 ps, on the steep side of the correlation (113.8 mV at +16 ps, 117.9 at +24 ps,
+102.4 at +32 ps), so the held output fell from 117.9 to 107.8 mV and the walk reads
+9.2 %. The generator's bias node carries the starved stages' 128/2 um mirror gates; how
+much of the settling each clock edge's kick on that node explains has not been
+isolated yet. The ``pattern_walk`` row stays open at slow_cold.
+
 3 Multiplier and integrator
 ===========================
 
