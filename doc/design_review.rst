@@ -177,8 +177,9 @@ covers it.
        by a nominal output up to 80 % above the steady state.
      - A preamble of one positive and one negative symbol; the offset and the nominal
        output are read on the third and fourth symbols, and the bench prints which.
-     - Bench ``offset`` (``offset_symbol``, ``nominal_symbol``); its nominal output
-       against the pattern's last symbol in section 5.
+     - Bench ``offset`` (``offset_symbol``, ``nominal_symbol``). Its nominal output
+       without mismatch has not yet been compared with the pattern's last symbol,
+       because the sign-off run draws mismatch in every offset run.
    * - F3
      - Under mismatch one sample gave 39.9 mV of output at slow_hot, and one template
        at slow_cold had its main lobe at half height.
