@@ -33,7 +33,7 @@ crossings:
 
 layout: build/gds/multiplier.gds build/gds/integrator.gds build/lvs/multiplier.sp build/lvs/integrator.sp
 
-build/gds/%.gds: layout/%.py circuits/%.sp
+build/gds/%.gds: layout/%.py layout/cell.py circuits/%.sp
 	@mkdir -p build/gds
 	klayout -zz -r $<
 
