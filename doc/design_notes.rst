@@ -470,17 +470,17 @@ amplifier takes the quiet reference before the buffer.
 
 4.4 Output larger for positive symbols
 --------------------------------------
-Positive symbols are held about 10 % larger than negative ones at typical (bench
+Positive symbols are held about 7 % larger than negative ones at typical (bench
 ``pattern``, ``sign_asymmetry_pct``). The LNA's npn13G2 stage rectifies part of the
 pulse, and the splitter, driven at one gate with the other at AC ground, passes that
 sign-independent bump on as a differential signal (about 8 mV against 204 mV of pulse at
 the RF port at typical). Weighed by the template at the quad sources it predicts an
 asymmetry of twice ``quad_even_share_pct``, which the bench prints beside the measured
-one (4.3 % and 10.5 % at typical, 5.1 % and 13.9 % at fast_cold, 0.6 % and 0.3 % at
-slow_cold, run ``pattern`` of the integrated design). The rest follows the x common
-mode, which moves with the RF current in the window (note 3.15). The asymmetry is
-printed and not removed: a balanced input to the splitter would need a balun, and the
-smaller symbol still clears the row.
+one: 6.6 % predicted against 7.1 % measured at typical, 3.8 against 4.5 % at slow_hot,
+7.6 against 8.7 % at fast_cold and -1.0 against -4.7 % at slow_cold (the clean-clone
+run named in the README). The rest follows the x common mode, which moves with the RF
+current in the window (note 3.15). The asymmetry is printed and not removed: a balanced
+input to the splitter would need a balun, and the smaller symbol still clears the row.
 
 4.5 Offset read before the walk had settled
 -------------------------------------------
