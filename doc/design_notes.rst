@@ -40,7 +40,7 @@ figure row.
 1.4 Stability factor below one
 ------------------------------
 With a 50 ohm port at the collector, the transformer couples port 2 back to port 1
-(|S12| about 0.28) and |S22| is about 0.93, so mu reaches only 0.69 at 9.6 GHz
+(S12 of about 0.28 in magnitude) and S22 is about 0.93 in magnitude, so mu reaches only 0.69 at 9.6 GHz
 (bench ``stability``, typical). Damping the primary reaches mu = 1 only at 40 ohm,
 where the gain is gone. This is the first recorded attempt at the stability row.
 

@@ -244,28 +244,33 @@ plan. The cases below are the reviewer's, with the answer that was built.
        the RF current (ff, 1.08 V, 85 C) with x at its lowest level.
      - Row ``quad_hold`` (bench ``hold``, at most 1 %), crossings.
    * - C2
+     - moderate
      - Swinging 1.2 pF of dummy gate from 0 V to a buffered level each symbol takes
        1.4 pC, more than twice the plan's budget, and a 134 pF reservoir.
      - No buffer: the gates swing between the rails, so the charge comes from vdd
        through one inverter.
      - Row ``power``, bench ``pattern`` (``dp_spread_mv``, ``dn_spread_mv``).
    * - C3
+     - serious
      - A PMOS source follower cannot sink at vcas of 0.23 V (0.03 uA at typical).
      - No follower: the replica diode's leg runs at 600 uA, so the drivers' 70 uA move
        vcas by about 11 mV.
      - Bench ``pattern`` (``vcas_spread_mv``), row ``pattern_walk``.
    * - C4
+     - moderate
      - 0.64 pC of gate charge per symbol moves a 7 pF vcas by 91 mV.
      - The 600 uA leg's diode (about 8 mS) restores vcas within a nanosecond, well
        before the next window.
      - Bench ``pattern`` (``vcas_spread_mv``), row ``pattern_walk``.
    * - B1
+     - serious
      - An rsil resistor in a delta-VBE cell cancels the PTAT slope (tc1 of 3100 ppm/K).
      - Both resistors of the PTAT cell are rppd (tc1 of 170 ppm/K); rsil serves only
        where its spread is part of the match budget (damping, shunt, splitter loads).
      - Rows ``gain`` and ``noise_figure`` at slow_hot, bench ``frontend`` (LNA current
        at every corner).
    * - B2
+     - serious
      - A delta-VBE cell with a diode-connected PMOS mirror stacks 1.66 V at slow_cold
        against 1.08 V.
      - No delta-VBE loop is built. Two Widlar stages in cascade are fed by the bench
