@@ -209,3 +209,17 @@ def passive(kind, name, x, y):
     pcell = ly.create_cell(kind, "SG13_dev", params)
     top.insert(pya.DCellInstArray(pcell.cell_index(), pya.DTrans(x, y)))
     return size
+
+
+def resistor(kind, name, x, nets, floor, to_bus):
+    """A vertical resistor on the block's floor: bottom head down to its bus on
+    Metal2, top head to the bus on a Metal4 column beside the body."""
+    size = passive(kind, name, x, floor + 1.0)
+    head = 0.2 if kind == "rsil" else 0.28
+    bottom, top_ = nets
+    to_bus(bottom, x + 0.5 * size["w"], floor + 1.0 - head, 1)
+    ty = floor + 1.0 + size["l"] + head
+    via(x + 0.5 * size["w"], ty, 1, 4)
+    box("Metal4", x + 0.5 * size["w"] - 0.2, ty - 0.3, x + size["w"] + 1.5, ty + 0.3)
+    to_bus(top_, x + size["w"] + 1.2, ty, 4)
+    return x + size["w"] + 3.5

@@ -88,20 +88,6 @@ def capacitor(w, l, left, y, top_net, bottom_net, mirror=False):
     return x + w + 1.6 if mirror else tx + 2.0
 
 
-def resistor(kind, name, x, nets):
-    """A vertical resistor on the floor: bottom head down to the bus on
-    Metal2, top head to the bus on a Metal4 column beside the body."""
-    size = passive(kind, name, x, floor + 1.0)
-    head = 0.2 if kind == "rsil" else 0.28
-    bottom, top_ = nets
-    to_bus(bottom, x + 0.5 * size["w"], floor + 1.0 - head, 1)
-    ty = floor + 1.0 + size["l"] + head
-    via(x + 0.5 * size["w"], ty, 1, 4)
-    box("Metal4", x + 0.5 * size["w"] - 0.2, ty - 0.3, x + size["w"] + 1.5, ty + 0.3)
-    to_bus(top_, x + size["w"] + 1.2, ty, 4)
-    return x + size["w"] + 3.5
-
-
 def device_row(devices, x, y0, ptap, level):
     """Devices side by side in one tap ring, gates down. Gate and outer bar
     go straight down to the bus and the inner bar by the right gap, on
@@ -157,7 +143,7 @@ for kind, name, nets in (("rppd", "XRcm", ("vcm_ref", "vss")),
                          ("rppd", "XRxr", ("cm_rep", "vcmr")),
                          ("rsil", "XRrr", ("sr", "vss")),
                          ("rppd", "XRcas", ("ncas", "vdd"))):
-    x = resistor(kind, name, x, nets)
+    x = resistor(kind, name, x, nets, floor, to_bus)
 
 # device: outer strips, (gate, outer net, inner net)
 x, top_a = stack([("XMib", "even", ("ibias", "vss", "ibias")),

@@ -209,20 +209,6 @@ def cap(name, x, y, top_net, bottom_net, tab_x):
     return size
 
 
-def resistor(kind, name, x, nets):
-    """A vertical resistor on the floor: bottom head down to the bus on
-    Metal2, top head to the bus on a Metal4 column beside the body."""
-    size = passive(kind, name, x, floor + 1.0)
-    head = 0.2 if kind == "rsil" else 0.28
-    bottom, top_ = nets
-    to_bus(bottom, x + 0.5 * size["w"], floor + 1.0 - head, 1)
-    ty = floor + 1.0 + size["l"] + head
-    via(x + 0.5 * size["w"], ty, 1, 4)
-    box("Metal4", x + 0.5 * size["w"] - 0.2, ty - 0.3, x + size["w"] + 1.5, ty + 0.3)
-    to_bus(top_, x + size["w"] + 1.2, ty, 4)
-    return x + size["w"] + 3.5
-
-
 def reference_row(devices, x, ptap):
     """Small devices side by side in one tap ring, gates down; gate and
     outer bar go straight down to the bus, the inner bar by the right gap."""
@@ -262,7 +248,7 @@ for kind, name, nets in (("rppd", "XRrfilt", ("ibias", "rf_bias")),
                          ("rsil", "XRrref", ("sref", "vss")),
                          ("rsil", "XRmir", ("smir", "vss")),
                          ("rppd", "XRmargin", ("lo_bias", "qref"))):
-    x = resistor(kind, name, x, nets)
+    x = resistor(kind, name, x, nets, floor, to_bus)
 
 # device: gate, outer strips, inner strips
 x = reference_row([("XMkp", "pmos", "even", ("window", "vdd", "hold")),
@@ -300,8 +286,8 @@ to_bus("vss", QUAD_X + 15.0, res_y - 0.35, 1)
 # ------------------------------------------------------------------------------
 
 x = COLUMN_X["gn"] + 2.0
-x = resistor("rppd", "XRbp", x, ("gp", "rf_bias"))
-x = resistor("rppd", "XRbn", x, ("gn", "rf_bias"))
+x = resistor("rppd", "XRbp", x, ("gp", "rf_bias"), floor, to_bus)
+x = resistor("rppd", "XRbn", x, ("gn", "rf_bias"), floor, to_bus)
 x += 1.0
 cap("XCinp", x, floor + 2.0, "rf_p", "gp", x + 1.0)
 x += SIZE["XCinp"]["w"] + 4.0
