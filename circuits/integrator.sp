@@ -68,7 +68,7 @@ XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7
 * Hold capacitors
 * ------------------------------------------------------------------------------
 
-* about 75 fF; devices and wiring bring each node to about 0.33 pF
+* about 30 fF; devices and wiring bring each node to 333 to 343 fF
 XCip     x_p   vss   cap_cmim w=4.2u l=4.2u
 XCin     x_n   vss   cap_cmim w=4.2u l=4.2u
 
