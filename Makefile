@@ -11,7 +11,7 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: pattern bench crossings layout pictures pytest signoff test clean
+.PHONY: pattern bench crossings layout pex pictures pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -43,6 +43,14 @@ build/lvs/%.sp: circuits/%.sp
 	@mkdir -p build/lvs
 	sed '/^Cw/d' $< > $@
 
+# Magic's netlist through signoff extract, each device's fingers merged into one
+# instance; the receiver simulates these, the block configurations Magic's own
+pex: build/pex/multiplier.spice build/pex/integrator.spice
+
+build/pex/%.spice: build/gds/%.gds build/lvs/%.sp circuits/%.sp tools/pex.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/pex.py build/extracted/$*.spice circuits/$*.sp $@
+
 pictures: layout
 	klayout -zz -r layout/picture.py
 
@@ -53,7 +61,7 @@ pictures: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout pex
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
