@@ -65,32 +65,29 @@ XMdlp    dlp   dlp   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7
 XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
 
 * ------------------------------------------------------------------------------
-* Hold capacitors
+* Switch coupling capacitors
 * ------------------------------------------------------------------------------
 
-* about 30 fF; devices and wiring bring each node to 333 to 343 fF
-XCip     x_p   vss   cap_cmim w=4.2u l=4.2u
-XCin     x_n   vss   cap_cmim w=4.2u l=4.2u
-
-* gd rises as gx falls, so these copies of the switch overlap cancel the
-* common-mode step that the x switch gates couple into x at each edge
-XCnp     gd    x_p   cap_cmim w=4u l=4u
-XCnn     gd    x_n   cap_cmim w=4u l=4u
+* gd rises as gx falls, so these copies of the switch overlap cancel about
+* half the common-mode step that the x switch gates couple into x at each
+* edge; a full copy would cost x 11 fF more
+XCnp     gd    x_p   cap_cmim w=3u l=3u
+XCnn     gd    x_n   cap_cmim w=3u l=3u
 
 * ------------------------------------------------------------------------------
 * Dump switches
 * ------------------------------------------------------------------------------
 
-* transmission gates. The x-to-vcm gates are four times the first cut's,
+* transmission gates. The x-to-vcm gates are three times the first cut's,
 * because at slow_hot the common mode, which dips about 0.17 V in every
 * window, had not returned to vcm within the 4 ns dump, and each symbol
-* started from the last one's leftover.
-XMdn1    x_p   dg    x_n   vss sg13_lv_nmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMdp1    x_p   dgb   x_n   vdd sg13_lv_pmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
-XMdn2    x_p   dg    vcm   vss sg13_lv_nmos w=8u   l=0.13u ng=2  as=1.52p ad=1.36p ps=11.4u pd=8.76u
-XMdp2    x_p   dgb   vcm   vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=3.04p ad=2.72p ps=19.4u pd=16.8u
-XMdn3    x_n   dg    vcm   vss sg13_lv_nmos w=8u   l=0.13u ng=2  as=1.52p ad=1.36p ps=11.4u pd=8.76u
-XMdp3    x_n   dgb   vcm   vdd sg13_lv_pmos w=16u  l=0.13u ng=2  as=3.04p ad=2.72p ps=19.4u pd=16.8u
+* started from the last one's leftover; no wider, because x carries them.
+XMdn1    x_p   dg    x_n   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMdp1    x_p   dgb   x_n   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMdn2    x_p   dg    vcm   vss sg13_lv_nmos w=6u   l=0.13u ng=2  as=1.14p ad=1.02p ps=8.76u pd=6.68u
+XMdp2    x_p   dgb   vcm   vdd sg13_lv_pmos w=12u  l=0.13u ng=2  as=2.28p ad=2.04p ps=15.4u pd=12.7u
+XMdn3    x_n   dg    vcm   vss sg13_lv_nmos w=6u   l=0.13u ng=2  as=1.14p ad=1.02p ps=8.76u pd=6.68u
+XMdp3    x_n   dgb   vcm   vdd sg13_lv_pmos w=12u  l=0.13u ng=2  as=2.28p ad=2.04p ps=15.4u pd=12.7u
 
 * dump drivers
 XMe1p    dgb   dump  vdd   vdd sg13_lv_pmos w=4u   l=0.13u ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u

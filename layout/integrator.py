@@ -308,26 +308,17 @@ for net in ("vload", "vdd"):
     to_bus(net, side_x[net], low[net], 4)
 
 # ------------------------------------------------------------------------------
-# Hold capacitors
+# Coupling capacitors
 # ------------------------------------------------------------------------------
 
-# Each hold capacitor is split in two square halves of its area (halves of
-# half the length would fail TopMetal1 width, because the PCell shrinks the
-# top plate on short sides). The row reads p n gd-p | gd-n p n, the right
-# half the mirror of the left with p and n swapped and the tabs outward, so
-# gd couples equally into both x nodes. It lies over the switch row, which
-# uses no metal above Metal3, so the x bus run stays as short as the
-# switches and the dump stack beside them.
-hold = SIZE["XCip"]
-half = round((0.5 * hold["w"] * hold["l"]) ** 0.5, 2)
+# The coupling capacitors lie over the switch row, which uses no metal above
+# Metal3, mirrored with the tabs outward so gd couples equally into both x
+# nodes. x needs no capacitor of its own: the quad, switch and dump devices
+# and their wiring hold it near 350 fF.
 coupling = SIZE["XCnp"]
 x = switch_x - 3.0
-for w, l, top_net, bottom_net, mirror in ((half, half, "x_p", "vss", True),
-                                          (half, half, "x_n", "vss", True),
-                                          (coupling["w"], coupling["l"], "gd", "x_p", True),
-                                          (coupling["w"], coupling["l"], "gd", "x_n", False),
-                                          (half, half, "x_p", "vss", False),
-                                          (half, half, "x_n", "vss", False)):
+for w, l, top_net, bottom_net, mirror in ((coupling["w"], coupling["l"], "gd", "x_p", True),
+                                          (coupling["w"], coupling["l"], "gd", "x_n", False)):
     x = capacitor(w, l, x, switch_y + 1.0, top_net, bottom_net, mirror)
 
 # ------------------------------------------------------------------------------

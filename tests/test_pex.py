@@ -28,7 +28,7 @@ def field(line, name):
 
 
 def test_fingers_merge_into_the_schematic_device():
-    merged = devices(pex.merge(CASES / "pex_extracted.spice", CASES / "pex_schematic.sp"))
+    merged = devices(pex.merge(CASES / "pex_extracted.spice", CASES / "pex_schematic.sp", CASES / "pex_parameters.lib"))
     line = merged["XMin"]
     assert line.split()[1:6] == ["out", "in", "mid", "vss", "sg13_lv_nmos"]
     assert field(line, "w") == "4u" and field(line, "ng") == "2"
@@ -40,7 +40,7 @@ def test_fingers_merge_into_the_schematic_device():
 
 
 def test_dummy_is_numbered_and_passives_kept():
-    lines = pex.merge(CASES / "pex_extracted.spice", CASES / "pex_schematic.sp")
+    lines = pex.merge(CASES / "pex_extracted.spice", CASES / "pex_schematic.sp", CASES / "pex_parameters.lib")
     merged = devices(lines)
     assert set(merged) == {"XMin", "XMtail", "XMx1"}
     assert "C0 out in 1.5e-15" in lines
@@ -51,7 +51,7 @@ def test_dummy_is_numbered_and_passives_kept():
 def test_width_that_differs_keeps_a_number(tmp_path):
     schematic = (CASES / "pex_schematic.sp").read_text().replace("w=4u l=0.5u", "w=8u l=0.5u")
     (tmp_path / "schematic.sp").write_text(schematic)
-    merged = devices(pex.merge(CASES / "pex_extracted.spice", tmp_path / "schematic.sp"))
+    merged = devices(pex.merge(CASES / "pex_extracted.spice", tmp_path / "schematic.sp", CASES / "pex_parameters.lib"))
     assert "XMtail" not in merged and len(merged) == 3
 
 
@@ -59,7 +59,22 @@ def test_unreadable_value_stops_the_tool(tmp_path):
     broken = (CASES / "pex_extracted.spice").read_text().replace("w=4u", "w=four")
     (tmp_path / "extracted.spice").write_text(broken)
     result = subprocess.run([sys.executable, str(TOOL), str(tmp_path / "extracted.spice"),
-                             str(CASES / "pex_schematic.sp"), str(tmp_path / "out.spice")],
+                             str(CASES / "pex_schematic.sp"), str(tmp_path / "out.spice"),
+                             str(CASES / "pex_parameters.lib")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "unreadable value" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_fringe_of_the_merged_fingers_goes_back_as_capacitors():
+    lines = pex.merge(CASES / "pex_extracted.spice", CASES / "pex_schematic.sp", CASES / "pex_parameters.lib")
+    # 2e-16 F per um of finger width, 4 um in two fingers: 0.4 fF per side
+    assert "CfdMin in out 4e-16" in lines and "CfsMin in mid 4e-16" in lines
+    assert not any(line.startswith(("CfdMtail", "CfsMtail", "CfdMx1", "CfsMx1")) for line in lines)
+
+
+def test_fringe_is_read_from_the_kit_file():
+    assert pex.fringe_per_um("sg13_lv_nmos", CASES / "pex_parameters.lib") == pytest.approx(2e-16)
+    assert pex.fringe_per_um("sg13_lv_pmos", CASES / "pex_parameters.lib") == pytest.approx(1e-16)
+    with pytest.raises(pex.NetlistError):
+        pex.fringe_per_um("sg13_lv_nmos", CASES / "pex_schematic.sp")

@@ -8,19 +8,29 @@ makes the receiver's benches five to six times slower than the schematic. The
 fingers of one device share gate, bulk, length and the pair of diffusion nets,
 so they are written back as one instance with ng fingers, the summed width and
 the summed drawn areas and perimeters on each side. Every capacitor, resistor
-and MIM of the extraction is kept as extracted. A merged device whose nets and
+and MIM of the extraction is kept as extracted.
+
+The kit's models divide the outer fringe capacitance (cfrw) by ng, so a merged
+instance would carry 1/ng of the fringe that Magic's finger-by-finger netlist
+simulates. The difference goes back in as two fixed capacitors per merged
+device, gate to drain and gate to source, each cfrw times the width in um times
+(1 - 1/ng) for single-finger input lines, with cfrw read from the kit's
+parameter file. A merged device whose nets and
 width equal exactly one schematic device takes that device's name, so that the
 benches' probes reach it; the others (dummies) are numbered.
 
-    python3 tools/pex.py EXTRACTED SCHEMATIC OUTPUT
+    python3 tools/pex.py EXTRACTED SCHEMATIC OUTPUT [PARAMETER_FILE]
 """
 
+import os
 import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+PARAMETERS = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib"
+FRINGE = re.compile(r"cfrw\s*=\s*'\s*([-+0-9.eE]+)\s*/\s*ng\s*'")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnum]?)$")
 
@@ -63,11 +73,24 @@ def schematic_devices(path):
     return devices
 
 
+def fringe_per_um(model, parameter_file):
+    """Outer fringe capacitance per um of finger width, for one finger, from the kit."""
+    text = Path(parameter_file).read_text()
+    start = text.find(f".model sg13g2_{model[5:]}_psp ")
+    if start < 0:
+        raise NetlistError(f"no model for {model} in {parameter_file}")
+    following = text.find(".model", start + 1)
+    match = FRINGE.search(text[start:following if following > 0 else len(text)])
+    if not match:
+        raise NetlistError(f"no cfrw of the form 'value / ng' for {model} in {parameter_file}")
+    return float(match.group(1))
+
+
 def key(model, drain, gate, source, bulk, length):
     return (model, gate, bulk, frozenset((drain, source)), round(length * 1e9))
 
 
-def merge(extracted, schematic):
+def merge(extracted, schematic, parameter_file):
     header, footer, kept, groups = [], [], [], OrderedDict()
     inside = False
     for line in logical_lines(Path(extracted).read_text()):
@@ -87,11 +110,14 @@ def merge(extracted, schematic):
             group = groups.setdefault(key(fields[5], drain, gate, source, bulk, value(params["l"])),
                                       {"model": fields[5], "drain": drain, "gate": gate,
                                        "source": source, "bulk": bulk, "l": params["l"],
-                                       "fingers": 0, "w": 0.0, "area": {}, "perimeter": {},
+                                       "fingers": 0, "w": 0.0, "fringe_width": 0.0,
+                                       "area": {}, "perimeter": {},
                                        "extra": [f for f in fields[6:] if f.split("=")[0].lower()
                                                  not in ("w", "l", "as", "ad", "ps", "pd", "ng")]})
-            group["fingers"] += int(value(params.get("ng", "1")))
+            fingers = int(value(params.get("ng", "1")))
+            group["fingers"] += fingers
             group["w"] += value(params["w"])
+            group["fringe_width"] += value(params["w"]) / fingers
             for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
                 group["area"][net] = group["area"].get(net, 0.0) + value(params.get(area, "0"))
                 group["perimeter"][net] = group["perimeter"].get(net, 0.0) + value(params.get(perimeter, "0"))
@@ -102,6 +128,7 @@ def merge(extracted, schematic):
     for device in schematic_devices(schematic):
         by_key.setdefault(key(device["model"], *device["nets"], device["l"]), []).append(device)
 
+    fringe = {model: fringe_per_um(model, parameter_file) for model in MOS}
     devices, spare = [], 0
     for group_key, group in groups.items():
         matches = by_key.get(group_key, [])
@@ -123,17 +150,23 @@ def merge(extracted, schematic):
                        f"w={group['w'] * 1e6:.6g}u l={group['l']} ng={group['fingers']} "
                        f"as={as_ * 1e12:.6g}p ad={ad * 1e12:.6g}p ps={ps * 1e6:.6g}u pd={pd * 1e6:.6g}u "
                        + " ".join(group["extra"]))
+        missing = fringe[group["model"]] * 1e6 * (group["fringe_width"] - group["w"] / group["fingers"])
+        for side, net in (("d", drain), ("s", source)):
+            if missing > 0 and net != group["gate"]:
+                devices.append(f"Cf{side}{name[1:]} {group['gate']} {net} {missing:.6g}")
     names = [line.split()[0] for line in devices]
+    names += [line.split()[0] for line in kept]
     if len(set(names)) != len(names):
-        raise NetlistError("two merged devices took one schematic name")
+        raise NetlistError("two instances of the merged netlist share a name")
     return header + devices + kept + footer
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         sys.exit(__doc__.strip().splitlines()[-1].strip())
+    parameter_file = argv[4] if len(argv) == 5 else Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PARAMETERS
     try:
-        lines = merge(argv[1], argv[2])
+        lines = merge(argv[1], argv[2], parameter_file)
     except (NetlistError, KeyError, OSError) as error:
         sys.exit(f"pex: {error}")
     output = Path(argv[3])
