@@ -39,7 +39,7 @@ XCcmr    vcmr  vss   cap_cmim w=36u l=36u
 * on average, so the leg runs at 600 uA, where that moves vcas by about 10 mV,
 * and the diode's 8 mS against 7 pF restores it within a nanosecond.
 XRcas    vdd   ncas  vss   rppd w=16u l=23u
-XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=60u  l=0.3u  ng=4  as=11.2p ad=9.0p ps=72.6u pd=64.6u
+XMcas    vcas  vcas  ncas  vdd sg13_lv_pmos w=36u  l=0.3u  ng=4  as=6.8p  ad=5.4p  ps=46.2u pd=38.6u
 XMscas   vcas  ibias vss   vss sg13_lv_nmos w=96u  l=1u    ng=8  as=18.9p ad=17.3p ps=123u  pd=110u
 XCcas    vcas  vss   cap_cmim w=70u l=70u
 
@@ -54,25 +54,16 @@ XMln     ln    vload vdd   vdd sg13_lv_pmos w=800u l=1u    ng=40 as=158p  ad=152
 
 * steering switches sit in saturation (gate low level vcas) and cascode the
 * loads. L = 0.3 um, because the load drain's 0.5 pF takes a share of the
-* signal charge in proportion to the inverse cascode gain; W for VDSAT
-XMsxp    x_p   gx    lp    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
-XMsdp    dlp   gd    lp    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
-XMsxn    x_n   gx    ln    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
-XMsdn    dln   gd    ln    vdd sg13_lv_pmos w=100u l=0.3u  ng=10 as=22.4p ad=19.0p ps=129u  pd=104u
+* signal charge in proportion to the inverse cascode gain. Their drains are
+* the largest load on x, so W is no more than 60 um, for 0.2 V of VDSAT
+XMsxp    x_p   gx    lp    vdd sg13_lv_pmos w=60u  l=0.3u  ng=6  as=13.4p ad=11.4p ps=77.4u pd=62.4u
+XMsdp    dlp   gd    lp    vdd sg13_lv_pmos w=60u  l=0.3u  ng=6  as=13.4p ad=11.4p ps=77.4u pd=62.4u
+XMsxn    x_n   gx    ln    vdd sg13_lv_pmos w=60u  l=0.3u  ng=6  as=13.4p ad=11.4p ps=77.4u pd=62.4u
+XMsdn    dln   gd    ln    vdd sg13_lv_pmos w=60u  l=0.3u  ng=6  as=13.4p ad=11.4p ps=77.4u pd=62.4u
 
 * dummy loads hold the dummy drains near x, so the switches stay saturated
 XMdlp    dlp   dlp   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
 XMdln    dln   dln   vss   vss sg13_lv_nmos w=30u  l=0.28u ng=4  as=7.95p ad=5.7p ps=47.4u pd=31.5u
-
-* ------------------------------------------------------------------------------
-* Switch coupling capacitors
-* ------------------------------------------------------------------------------
-
-* gd rises as gx falls, so these copies of the switch overlap cancel about
-* half the common-mode step that the x switch gates couple into x at each
-* edge; a full copy would cost x 11 fF more
-XCnp     gd    x_p   cap_cmim w=3u l=3u
-XCnn     gd    x_n   cap_cmim w=3u l=3u
 
 * ------------------------------------------------------------------------------
 * Dump switches

@@ -202,8 +202,8 @@ ldummy = mos_unit("pmos", 2 * load["w"] / load["ng"], load["l"], 2, dummy=True)
 
 # The reference capacitors' band, drawn last above everything, takes its
 # plates down to the bus on Metal5; the core starts where that band ends,
-# so those strips never cross the hold capacitors over the switch row (16 um
-# are kept for strips that step aside from a Metal4 column).
+# so those strips never cross the switch row (16 um are kept for strips that
+# step aside from a Metal4 column).
 REFERENCE_CAPS = (("XCcas", "vcas"), ("XCcm", "vcm"), ("XCcmr", "vcmr"), ("XCcmf", "vcm_ref"))
 band_end = 20.0 + sum(SIZE[name]["w"] + 5.2 for name, net in REFERENCE_CAPS)
 load_width = 2 * ldummy["width"] + 10 * lunit["width"] + 11 * GAP
@@ -306,20 +306,6 @@ for net in ("vload", "vdd"):
         track(tracks[net], min(side_x[net], core_x - 1.3) - 0.3, max(side_x[net], core_right) + 0.3)
     column(side_x[net], low[net], high[net])
     to_bus(net, side_x[net], low[net], 4)
-
-# ------------------------------------------------------------------------------
-# Coupling capacitors
-# ------------------------------------------------------------------------------
-
-# The coupling capacitors lie over the switch row, which uses no metal above
-# Metal3, mirrored with the tabs outward so gd couples equally into both x
-# nodes. x needs no capacitor of its own: the quad, switch and dump devices
-# and their wiring hold it near 350 fF.
-coupling = SIZE["XCnp"]
-x = switch_x - 3.0
-for w, l, top_net, bottom_net, mirror in ((coupling["w"], coupling["l"], "gd", "x_p", True),
-                                          (coupling["w"], coupling["l"], "gd", "x_n", False)):
-    x = capacitor(w, l, x, switch_y + 1.0, top_net, bottom_net, mirror)
 
 # ------------------------------------------------------------------------------
 # Reference capacitors
