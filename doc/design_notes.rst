@@ -384,7 +384,8 @@ within the 4 ns dump at 1.08 V, and the 100 uA vcm buffer's output resistance le
 13 uA of common-mode charge returned on average pull vcm down by 10 mV. The gates to vcm
 are now 8/16 um and the buffer runs at 300 uA, so vcm moves by 1.1 mV over the pattern
 and the walk is 1.14 % (bench ``pattern``, slow_hot). The hold capacitors were trimmed to
-4.2 um to keep x under 350 fF (343 fF at slow_cold, bench ``core``).
+4.2 um to keep x under 350 fF (343 fF at slow_cold, bench ``core``), and were removed
+once the core was drawn (note 7.4).
 
 3.13 Template gates lifted by every pulse
 -----------------------------------------
@@ -519,6 +520,9 @@ failure above or from a simpler way to meet the same rule.
   cell, like the CMFB replica's drain, so that its loop can be broken in a bench.
 * The probe reads the RF current at the quad source nodes rather than at the RF port
   (note 4.1).
+* x has no integrating capacitor of its own. On the drawn core the quad, the steering
+  switches, the dump gates and the wiring already hold each x node at 290 to 300 fF,
+  so a cap_cmim would take it over the 350 fF bound (note 7.4).
 
 6 Resistors
 ===========
@@ -586,7 +590,8 @@ kit's PCells and was cured as given.
 * LU.a wants an n-tap within 20 um of every pmos finger, and two n-wells of one net
   0.4 um apart fail NW.b.
 * A cmim with a short side of 2.3 um gets a TopMetal1 plate only 1.26 um wide from the
-  PCell, which fails TM1.a, so every hold capacitor half is square.
+  PCell, which fails TM1.a, so the hold capacitors, while they were drawn, were split
+  into square halves.
 * Metal5 strips from large capacitors shorted vcm_ref to x_n where they crossed other
   capacitors; they now run beside them.
 * An x_p to x_n dump gate drawn one way round left 2 mV after every dump; two halves
@@ -597,16 +602,60 @@ kit's PCells and was cured as given.
 7.2 Extracted core against the schematic
 ----------------------------------------
 The extracted wiring is larger than the schematic's estimates: 24 fF on each x node in
-the multiplier and 40 to 42 fF in the integrator (estimated 35 fF in all), 66 to 68 fF on
-the quad sources (15 fF), 25 to 28 fF on the RF gates (5 fF), 37 fF on the template lines
-(10 fF) and 104 fF on the load drains (20 fF). About half of the excess sits inside the
-devices, where the PCells' Metal1 strips couple to each other. x is balanced within
-0.4 % in the multiplier and 1.9 fF in the integrator, and the template lines couple
-2.5 fF into each x node alike. The conversion gain of the drawn multiplier is 16 to
-20 % below its schematic (1.43 mS at slow_hot, bench ``conversion``), and the held output
-of the drawn integrator 4 to 11 % (bench ``held``). In the core bench run by hand with
-both extracted cells, x reads 386.6 fF at typical and 397.0 fF at slow_hot, above the
-350 fF bound, and the held output 108.9 and 76.1 mV (schematic 147.0 and 95.1 mV). The
-extracted cells also simulate four to five times slower, because they hold one device
-per finger. The receiver therefore still simulates the core's schematics, and the
-extracted core stands open in the pending list (``core_layout``).
+the multiplier and 24 to 26 fF in the integrator (estimated 35 fF in all), 66 to 68 fF
+on the quad sources (15 fF), 25 to 28 fF on the RF gates (5 fF), 37 fF on the template
+lines (10 fF) and 94 fF on the load drains (20 fF). About half of the excess sits inside
+the devices, where the PCells' Metal1 strips couple to each other. x is balanced within
+0.1 fF in the multiplier and 1.6 fF in the integrator, and the template lines couple
+2.5 fF into each x node alike. Beside the wiring, every finger of a drawn device carries
+the kit's outer fringe capacitance (note 7.3): 44 fF from the quad on each x node and on
+each quad source, 88 fF on each template line and 130 fF on the dummy gates. The
+conversion gain of the drawn multiplier is 16 to 20 % below its schematic (1.43 mS at
+slow_hot, bench ``conversion``). The receiver's pattern and offset benches, and every
+other bench of signoff/receiver.toml, simulate the extracted core.
+
+7.3 Extraction merged by device
+-------------------------------
+Magic writes each finger of a drawn device as a device of its own, 473 devices for the
+88 of the two schematics, and the receiver's benches ran five to six times slower on
+that netlist (the core bench 108 s against 16.5 s at typical). ``make pex`` takes
+Magic's netlist from ``signoff extract`` and writes each device's fingers back as one
+instance with ng fingers and the summed widths, areas and perimeters
+(``tools/pex.py``). The kit's models divide the outer fringe capacitance by ng, so a
+merged instance carries only 1/ng of what the fingers carry one by one; the difference
+(cfrw times the width times 1 - 1/ng, 44 fF on a 120 um nmos) goes back in as fixed
+capacitors from the gate to each side. A first merge without them read 331 fF on x
+instead of 387 fF and a conversion gain of 2.41 mS instead of 1.82 mS. With them, the
+merged netlist gives 1.8254 mS against Magic's 1.8239 mS (bench ``conversion``),
+157.59 mV against 157.75 mV (bench ``held``) and 386.6 fF on x in both (bench
+``core``), all at typical on the drawn core of that time, and it runs in 26 s where
+Magic's takes 108 s. The block configurations judge Magic's own netlist, and the
+receiver the merged one, which signoff compares with the schematic before each run.
+
+7.4 x above 350 fF on the extracted core
+----------------------------------------
+The first extraction of the whole core read 386.6 fF on each x node at typical and
+397 fF at slow_hot against the 350 fF bound, and the held output in the core bench
+fell from 147 mV to 109 mV at typical. The per-finger fringe and the wiring had added
+about 50 fF that the schematic did not see. Knocking elements out of the extracted
+netlist one at a time at typical gave the shares: steering switches 49 fF, dump gates
+to vcm 16 fF, dump gates between x_p and x_n 8 fF, the gd coupling capacitors 25 fF and
+the hold capacitors about 33 fF with their plates. Three steps were taken, each on the
+extracted core.
+
+1. The hold capacitors were removed, the gates to vcm cut from 8/16 um to 6/12 um and
+   those between x_p and x_n from 4/8 um to 2/4 um, and the gd coupling capacitors cut
+   from 4 um to 3 um. x read 330.9 fF at typical, but the pattern bench gave only
+   75.5 mV at slow_hot and 78.3 mV at slow_cold (106 mV at typical), because the
+   fringe of the quad also loads the template lines (template peak 382 mV at slow_hot
+   against 431 mV) and the quad sources (RF peak 184 mV against 200 mV).
+2. A dummy device of 52/0.13 um instead of 160/0.4 um, for less capacitance on the quad
+   sources, was tried on the netlist alone. At L = 0.13 um it holds the quad sources
+   too high, and x read 1047 fF at slow_hot, so it was not drawn.
+3. The steering switches went from 100 to 60 um (their vcas replica from 60 to 36 um,
+   the same ratio), and the gd coupling capacitors were removed. x reads 293 fF at
+   slow_hot (bench ``core``), and the pattern bench gives 106.5 / 82.8 / 85.2 /
+   144.6 mV at typical / slow_hot / slow_cold / fast_cold. The narrower switches
+   cascode the loads less well, so the held charge error at slow_hot grew from -8 to
+   -12.5 %, and without the coupling capacitors the x switch gates' step reaches the
+   common mode (rows ``window_drift`` and ``headroom``, which were open before).
