@@ -24,7 +24,7 @@ bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at the corner crossings, recorded in doc/crossings.rst
-crossings:
+crossings: pex
 	$(PYTHON) tools/crossings.py 4
 
 # ------------------------------------------------------------------------------

@@ -52,9 +52,11 @@ def rst(results):
         "",
         ".. This file is written by tools/crossings.py (make crossings); do not edit it.",
         "",
-        "Each block's shortest benches were run once on the schematic, without mismatch, at",
-        "the crossings of the corners that the specification's ranges allow, with",
-        f"``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``. The crossings are listed below.",
+        "Each block's shortest benches were run once, without mismatch, at the crossings of",
+        "the corners that the specification's ranges allow, with",
+        f"``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``. The multiplier and",
+        "integrator are simulated from their extraction (``make pex``) and the other blocks",
+        "from their schematics. The crossings are listed below.",
         "",
     ]
     lines += [f"* ``{name}``: {text}" for name, text in CROSSINGS.items()]
