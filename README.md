@@ -16,7 +16,7 @@ on an impulse-radio UWB front-end receiver (chapters 3 and 4) to SG13G2 and a
 
 ```
 rf_in ──► lna ──► splitter ──► multiplier (RF port) ── x_p, x_n ──► integrator ──► out_p, out_n ──► comparator
-          npn13G2 CE with      sg13_lv source-       pseudo-differential RF pair,    cmim on x, cascoded
+          npn13G2 CE with      sg13_lv source-       pseudo-differential RF pair,    x held on its devices,
           collector-to-base    coupled pair,         dummy-steered Gilbert quad      PMOS loads, dump,
           transformer, PTAT    rsil loads                  ▲ (LO port, AC-coupled)   replica CMFB
 clk_template ──► template_generator ───────────────────────┘
@@ -126,6 +126,7 @@ The main commands are listed below.
 ```
 make pattern     # the 16-symbol pattern bench at typical, printing each symbol's output
 make layout      # the drawn cells into build/gds/, and their LVS netlists into build/lvs/
+make pex         # their extraction, each device's fingers merged, into build/pex/
 make crossings   # the block benches at the corner crossings, into doc/crossings.rst
 make test        # the unit tests, then signoff run on every configuration in signoff/
 ```
@@ -133,7 +134,11 @@ make test        # the unit tests, then signoff run on every configuration in si
 `make bench BENCH=noise CORNER=slow_hot` runs any other bench at one corner.
 `.ci/run` installs what the tests use and runs `make test`. The drawn cells are compared
 with their schematics less the estimated wire capacitors (`Cw...`), which stand in for
-the wiring that the layout draws.
+the wiring that the layout draws. The receiver simulates the multiplier and integrator
+from `build/pex/`, Magic's extraction with each device's fingers written back as one
+instance and the kit's per-finger fringe capacitance kept as fixed capacitors
+(`tools/pex.py`), which simulates as Magic's own netlist within 0.1 % and five times
+faster. The block configurations judge Magic's own netlist.
 
 ## 4 Benches
 
