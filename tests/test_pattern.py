@@ -252,6 +252,72 @@ def test_pulse_centre_refuses_a_span_outside_the_run():
         pattern.pulse_centre(t, t, SIGMA, 0.5e-9, 1.5e-9)
 
 
+def test_pulse_centre_between_samples():
+    t = np.arange(0, 2e-9, 1e-12)
+    for sign in (1, -1):
+        wave = sign * 0.3 * stimulus.gaussian_second_derivative(t - 1.0237e-9, SIGMA)
+        centre, value = pattern.pulse_centre(t, wave, SIGMA, 0.8e-9, 1.3e-9)
+        assert centre == pytest.approx(1.0237e-9, abs=0.05e-12)
+        assert value == pytest.approx(sign * 0.3, rel=1e-3)
+
+
+def source_pole(t, wave, tau):
+    """One-pole low-pass, integrated exactly for a piecewise-linear input."""
+    out = np.zeros_like(wave)
+    for k in range(1, len(t)):
+        decay = np.exp(-(t[k] - t[k - 1]) / tau)
+        slope = (wave[k] - wave[k - 1]) / (t[k] - t[k - 1])
+        out[k] = wave[k] - slope * tau + (out[k - 1] - wave[k - 1] + slope * tau) * decay
+    return out
+
+
+def test_pulse_centre_of_a_filtered_pulse_of_either_sign():
+    # The LNA's even order adds a sign-independent bump, and the quad source node's pole
+    # (0.55 pF against 8 mS) filters both before the quad.
+    tau = 0.55e-12 / 8e-3
+    t = np.arange(0, 2e-9, 0.5e-12)
+    odd = stimulus.gaussian_second_derivative(t - 1.0e-9, SIGMA)
+    even = 0.4 * odd * odd
+    centres, lobes = [], []
+    for sign in (1, -1):
+        quad = source_pole(t, 0.2 * (sign * odd + even), tau)
+        centre, _ = pattern.pulse_centre(t, quad, SIGMA, 0.99e-9, 1.12e-9, sign=sign)
+        centres.append(centre)
+        lobes.append(pattern.main_lobe(t, quad, 0.99e-9, 1.12e-9, sign=sign)[0])
+
+    # Peak of the cross-spectrum of the filtered and the unfiltered pulse.
+    omega = np.linspace(1e6, 25 / SIGMA, 20001)
+    spectrum = omega ** 4 * np.exp(-(omega * SIGMA) ** 2) / (1 + 1j * omega * tau)
+    delays = np.arange(0, 40e-12, 0.01e-12)
+    scores = [np.trapezoid(np.real(spectrum * np.exp(1j * omega * d)), omega) for d in delays]
+    expected = 1.0e-9 + delays[int(np.argmax(scores))]
+
+    assert expected - 1.0e-9 > 5e-12
+    for centre in centres:
+        assert centre == pytest.approx(expected, abs=1.5e-12)
+    assert abs(centres[1] - centres[0]) < 0.5e-12
+    assert abs(lobes[1] - lobes[0]) > 3e-12
+
+
+def test_pulse_centre_of_a_given_sign_in_both_orders():
+    t = np.arange(0, 2e-9, 1e-12)
+    for first, second in ((0.4, -0.5), (-0.5, 0.4)):
+        wave = first * stimulus.gaussian_second_derivative(t - 0.9e-9, SIGMA) \
+            + second * stimulus.gaussian_second_derivative(t - 1.2e-9, SIGMA)
+        positive = 0.9e-9 if first > 0 else 1.2e-9
+        negative = 1.2e-9 if first > 0 else 0.9e-9
+        assert pattern.pulse_centre(t, wave, SIGMA, 0.8e-9, 1.3e-9)[0] == pytest.approx(negative, abs=0.1e-12)
+        assert pattern.pulse_centre(t, wave, SIGMA, 0.8e-9, 1.3e-9, sign=1)[0] == pytest.approx(positive, abs=0.1e-12)
+        assert pattern.pulse_centre(t, wave, SIGMA, 0.8e-9, 1.3e-9, sign=-1)[0] == pytest.approx(negative, abs=0.1e-12)
+
+
+def test_pulse_centre_of_a_flat_waveform_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    for sign in (1, -1):
+        with pytest.raises(pattern.MeasureError):
+            pattern.pulse_centre(t, np.zeros_like(t), SIGMA, 0.8e-9, 1.3e-9, sign=sign)
+
+
 def test_main_lobe_of_a_given_sign():
     t = np.arange(0, 2e-9, 1e-12)
     wave = -0.08 * np.exp(-0.5 * ((t - 1.0e-9) / 20e-12) ** 2) \

@@ -27,7 +27,7 @@ CLOCK_EDGE = 50e-12
 FIRST_PULSE = 4.0e-9
 PROBE_GUESS_RF = 60e-12    # source to RF port, before the probe has measured it
 PROBE_CLOCK_LEAD = 0.5e-9  # probe clock edge ahead of the source pulse
-QUAD_LEAD = 10e-12         # span of the quad-source lobe search around the port's lobe
+QUAD_LEAD = 10e-12         # span of the quad-source pulse search around the port's centre
 QUAD_LAG = 120e-12
 REFINE_STEP = 8e-12
 REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at an edge
@@ -186,17 +186,18 @@ def differential(plot, positive, negative):
 
 
 def probe(corner, sign=1, receiver_file=None, name="probe"):
-    """One symbol: the RF current's main lobe against the template's main lobe.
+    """One symbol: the RF current's pulse against the template's main lobe.
 
     The RF current is read as the voltage between the quad's two source nodes, where
-    both lobes meet. The RF port itself leads that point by the splitter's output
-    resistance into the coupling capacitor and by the source node's own pole. The
-    pulse at the port is found by correlation with its shape, because its leading side
-    lobe can outgrow the main lobe at slow_hot. The filtered side lobe at the quad is
-    nearly as large as the main lobe, so the lobe of the port's sign that follows the
-    port's centre is taken. The template's main lobe is
-    positive by construction, and under mismatch its side lobes can outgrow it, so only
-    its positive lobe counts.
+    it meets the template. The RF port itself leads that point by the splitter's output
+    resistance into the coupling capacitor and by the source node's own pole. Both
+    pulses are found by correlation with their shape, because a filtered side lobe can
+    outgrow the main lobe, and at the quad the lobe peaks move with the LNA's even order
+    between the two signs. The quad keeps the port's sigma, which holds the two signs
+    within 3 ps of each other, because the best-fitting sigma there (40 to 60 ps, widened
+    by the source pole) moves the centre 7 to 12 ps past the refined alignment at
+    typical and fast_cold. The template's main lobe is positive by construction, and
+    under mismatch its side lobes can outgrow it, so only its positive lobe counts.
     """
     timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
     plot = run(corner, name, timing, receiver_file)
@@ -204,10 +205,10 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     source = timing.source(0)
     port_time, port_value = pattern.pulse_centre(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
                                                  SIGMA, source - 0.1e-9, source + 0.5e-9)
-    quad_time, quad_value = pattern.main_lobe(t, differential(plot, "v(xrx.xmult.dn)",
-                                                              "v(xrx.xmult.dp)"),
-                                              port_time - QUAD_LEAD, port_time + QUAD_LAG,
-                                              sign=np.sign(port_value))
+    quad_time, quad_value = pattern.pulse_centre(t, differential(plot, "v(xrx.xmult.dn)",
+                                                                 "v(xrx.xmult.dp)"),
+                                                 SIGMA, port_time - QUAD_LEAD, port_time + QUAD_LAG,
+                                                 sign=np.sign(port_value))
     clock = source - PROBE_CLOCK_LEAD
     lo_time, lo_value = pattern.main_lobe(t, differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)"),
                                           clock, clock + 1.2e-9, sign=1)
@@ -217,7 +218,8 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
 
 
 def clock_shift(probe_result):
-    """Clock edge against the source pulse that meets the two main lobes."""
+    """Clock edge against the source pulse that puts the template's main lobe on the
+    quad-source pulse centre."""
     return probe_result["quad_latency"] - probe_result["lo_latency"]
 
 

@@ -46,13 +46,14 @@ def main_lobe(t, y, start=None, stop=None, sign=None):
     return vertex, y1 + a * (vertex * vertex - t1 * t1) + b * (vertex - t1)
 
 
-def pulse_centre(t, y, sigma, start, stop, step=1e-12):
+def pulse_centre(t, y, sigma, start, stop, step=1e-12, sign=None):
     """Centre and signed value of the received pulse, by correlation with its shape.
 
     The waveform is correlated with a second-derivative Gaussian of the given sigma at
     every step between start and stop, and the centre of the largest magnitude is
-    taken. Band-pass filtering can make a side lobe larger than the main lobe, but the
-    whole pulse still matches its shape best at its centre, for either polarity.
+    taken, refined between steps by a parabola. Band-pass filtering can make a side
+    lobe larger than the main lobe, but the whole pulse still matches its shape best at
+    its centre, for either polarity. With a sign, only a pulse of that sign counts.
     """
     t, y = _check(t, y)
     if start < t[0] or stop > t[-1] or stop <= start:
@@ -63,9 +64,18 @@ def pulse_centre(t, y, sigma, start, stop, step=1e-12):
     offsets = step * np.arange(-round(reach / step), round(reach / step) + 1)
     shape = stimulus.gaussian_second_derivative(offsets, sigma)
     scores = np.correlate(values, shape, mode="valid")
+    scores = np.abs(scores) if sign is None else sign * scores
     centres = grid[: len(scores)] + reach
-    best = int(np.argmax(np.abs(scores)))
-    return float(centres[best]), float(np.interp(centres[best], t, y))
+    best = int(np.argmax(scores))
+    if scores[best] <= 0:
+        raise MeasureError(f"no pulse of sign {int(sign):+d} in the search span")
+    centre = centres[best]
+    if 0 < best < len(scores) - 1:
+        left, middle, right = scores[best - 1:best + 2]
+        curvature = left - 2 * middle + right
+        if curvature < 0:
+            centre += 0.5 * step * (left - right) / curvature
+    return float(centre), float(np.interp(centre, t, y))
 
 
 def sample(t, y, times):
