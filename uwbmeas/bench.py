@@ -193,11 +193,12 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     resistance into the coupling capacitor and by the source node's own pole. Both
     pulses are found by correlation with their shape, because a filtered side lobe can
     outgrow the main lobe, and at the quad the lobe peaks move with the LNA's even order
-    between the two signs. The quad keeps the port's sigma, which holds the two signs
-    within 3 ps of each other, because the best-fitting sigma there (40 to 60 ps, widened
-    by the source pole) moves the centre 7 to 12 ps past the refined alignment at
-    typical and fast_cold. The template's main lobe is positive by construction, and
-    under mismatch its side lobes can outgrow it, so only its positive lobe counts.
+    between the two signs. The quad's correlation keeps the port's sigma, which holds
+    the two signs within 3 ps of each other. The best-fitting sigma there is 40 to 60 ps,
+    widened by the source pole, and it moves the centre 8 to 13 ps past the refined
+    alignment at typical and fast_cold. The template's main lobe is positive by
+    construction, and under mismatch its side lobes can outgrow it, so only its positive
+    lobe counts.
     """
     timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
     plot = run(corner, name, timing, receiver_file)
