@@ -313,7 +313,7 @@ def test_pulse_centre_of_a_given_sign_in_both_orders():
 
 def test_pulse_centre_of_a_flat_waveform_fails():
     t = np.arange(0, 2e-9, 1e-12)
-    for sign in (1, -1):
+    for sign in (None, 1, -1):
         with pytest.raises(pattern.MeasureError):
             pattern.pulse_centre(t, np.zeros_like(t), SIGMA, 0.8e-9, 1.3e-9, sign=sign)
 

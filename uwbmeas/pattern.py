@@ -68,7 +68,8 @@ def pulse_centre(t, y, sigma, start, stop, step=1e-12, sign=None):
     centres = grid[: len(scores)] + reach
     best = int(np.argmax(scores))
     if scores[best] <= 0:
-        raise MeasureError(f"no pulse of sign {int(sign):+d} in the search span")
+        raise MeasureError("no pulse in the search span" if sign is None else
+                           f"no pulse of sign {int(sign):+d} in the search span")
     centre = centres[best]
     if 0 < best < len(scores) - 1:
         left, middle, right = scores[best - 1:best + 2]
