@@ -318,6 +318,45 @@ def test_pulse_centre_of_a_flat_waveform_fails():
             pattern.pulse_centre(t, np.zeros_like(t), SIGMA, 0.8e-9, 1.3e-9, sign=sign)
 
 
+def lopsided_template(t, lobe):
+    """Main lobe at lobe with a trailing side lobe eight times as deep as the leading one."""
+    main = np.exp(-0.5 * ((t - lobe) / 25e-12) ** 2)
+    return 0.4 * (main - 0.1 * np.exp(-0.5 * ((t - lobe + 60e-12) / 25e-12) ** 2)
+                  - 0.8 * np.exp(-0.5 * ((t - lobe - 60e-12) / 25e-12) ** 2))
+
+
+def test_matched_delay_of_a_pulse_shaped_like_the_template():
+    # A received pulse shaped like the template is met best with the lobes on each other,
+    # whatever the template's asymmetry, while its correlation centre lies elsewhere.
+    t = np.arange(0, 4e-9, 0.5e-12)
+    template = lopsided_template(t, 3.0e-9)
+    for sign in (1, -1):
+        received = sign * 0.2 * lopsided_template(t, 1.0123e-9)
+        centre, _ = pattern.pulse_centre(t, received, SIGMA, 0.9e-9, 1.1e-9, sign=sign)
+        assert abs(centre - 1.0123e-9) > 2e-12
+        meet = pattern.matched_delay(t, received, template, centre, 3.0e-9, sign=sign)
+        assert meet == pytest.approx(1.0123e-9, abs=0.1e-12)
+
+
+def test_matched_delay_follows_the_sent_sign():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    template = stimulus.gaussian_second_derivative(t - 3.0e-9, SIGMA)
+    received = 0.2 * stimulus.gaussian_second_derivative(t - 1.0e-9, SIGMA)
+    assert pattern.matched_delay(t, received, template, 1.005e-9, 3.0e-9) == pytest.approx(1.0e-9, abs=0.1e-12)
+    with pytest.raises(pattern.MeasureError):
+        pattern.matched_delay(t, received, template, 1.005e-9, 3.0e-9, sign=-1)
+
+
+def test_matched_delay_beyond_the_search_fails():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    template = stimulus.gaussian_second_derivative(t - 3.0e-9, SIGMA)
+    received = 0.2 * stimulus.gaussian_second_derivative(t - 1.0e-9, SIGMA)
+    with pytest.raises(pattern.MeasureError):
+        pattern.matched_delay(t, received, template, 1.06e-9, 3.0e-9)
+    with pytest.raises(pattern.MeasureError):
+        pattern.matched_delay(t, received, template, 1.0e-9, 3.9e-9)
+
+
 def test_main_lobe_of_a_given_sign():
     t = np.arange(0, 2e-9, 1e-12)
     wave = -0.08 * np.exp(-0.5 * ((t - 1.0e-9) / 20e-12) ** 2) \

@@ -196,9 +196,12 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     between the two signs. The quad's correlation keeps the port's sigma, which holds
     the two signs within 3 ps of each other. The best-fitting sigma there is 40 to 60 ps,
     widened by the source pole, and it moves the centre 8 to 13 ps past the refined
-    alignment at typical and fast_cold. The template's main lobe is positive by
-    construction, and under mismatch its side lobes can outgrow it, so only its positive
-    lobe counts.
+    alignment at typical and fast_cold.
+
+    The template is then placed where its own waveform correlates best with the quad's,
+    because the pulse centre misses the refined alignment by up to 10 ps at slow_hot.
+    The template's main lobe is positive by construction, and under mismatch its side
+    lobes can outgrow it, so only its positive lobe counts.
     """
     timing = Timing(signs=(sign,), clock_shift=[-PROBE_CLOCK_LEAD])
     plot = run(corner, name, timing, receiver_file)
@@ -206,22 +209,23 @@ def probe(corner, sign=1, receiver_file=None, name="probe"):
     source = timing.source(0)
     port_time, port_value = pattern.pulse_centre(t, differential(plot, "v(xrx.rf_p)", "v(xrx.rf_n)"),
                                                  SIGMA, source - 0.1e-9, source + 0.5e-9)
-    quad_time, quad_value = pattern.pulse_centre(t, differential(plot, "v(xrx.xmult.dn)",
-                                                                 "v(xrx.xmult.dp)"),
-                                                 SIGMA, port_time - QUAD_LEAD, port_time + QUAD_LAG,
-                                                 sign=np.sign(port_value))
+    quad = differential(plot, "v(xrx.xmult.dn)", "v(xrx.xmult.dp)")
+    quad_time, quad_value = pattern.pulse_centre(t, quad, SIGMA, port_time - QUAD_LEAD,
+                                                 port_time + QUAD_LAG, sign=np.sign(port_value))
+
     clock = source - PROBE_CLOCK_LEAD
-    lo_time, lo_value = pattern.main_lobe(t, differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)"),
-                                          clock, clock + 1.2e-9, sign=1)
+    template = differential(plot, "v(xrx.lo_p)", "v(xrx.lo_n)")
+    lo_time, lo_value = pattern.main_lobe(t, template, clock, clock + 1.2e-9, sign=1)
+    meet_time = pattern.matched_delay(t, quad, template, quad_time, lo_time, sign=np.sign(port_value))
     return {"rf_latency": port_time - source, "quad_latency": quad_time - source,
-            "lo_latency": lo_time - clock, "rf_peak": port_value, "quad_peak": quad_value,
-            "lo_peak": lo_value}
+            "meet_latency": meet_time - source, "lo_latency": lo_time - clock,
+            "rf_peak": port_value, "quad_peak": quad_value, "lo_peak": lo_value}
 
 
 def clock_shift(probe_result):
-    """Clock edge against the source pulse that puts the template's main lobe on the
-    quad-source pulse centre."""
-    return probe_result["quad_latency"] - probe_result["lo_latency"]
+    """Clock edge against the source pulse that puts the template's main lobe where it
+    meets the quad-source pulse best."""
+    return probe_result["meet_latency"] - probe_result["lo_latency"]
 
 
 def aligned(probe_result, signs, offsets=None):

@@ -70,13 +70,39 @@ def pulse_centre(t, y, sigma, start, stop, step=1e-12, sign=None):
     if scores[best] <= 0:
         raise MeasureError("no pulse in the search span" if sign is None else
                            f"no pulse of sign {int(sign):+d} in the search span")
-    centre = centres[best]
-    if 0 < best < len(scores) - 1:
-        left, middle, right = scores[best - 1:best + 2]
-        curvature = left - 2 * middle + right
-        if curvature < 0:
-            centre += 0.5 * step * (left - right) / curvature
+    centre = centres[best] + _vertex(scores, best, step)
     return float(centre), float(np.interp(centre, t, y))
+
+
+def matched_delay(t, received, template, centre, lobe, sign=1, reach=40e-12, half=0.25e-9,
+                  step=0.2e-12):
+    """Time at which the template's main lobe best meets the received pulse.
+
+    The template within half of its main lobe (at lobe) is slid over the received
+    waveform within reach of the pulse centre, and the placement whose product has the
+    largest value of the sent sign is taken, refined between steps by a parabola. The
+    product is the correlator's own, so the placement holds for any template shape.
+    """
+    offsets = np.arange(-half, half + step / 2, step)
+    lags = np.arange(-reach, reach + step / 2, step)
+    shape = sample(t, template, lobe + offsets)
+    cuts = sample(t, received, (centre + lags[:, None] + offsets[None, :]).ravel())
+    scores = sign * cuts.reshape(len(lags), len(offsets)) @ shape
+    best = int(np.argmax(scores))
+    if scores[best] <= 0:
+        raise MeasureError("the template does not correlate with the received pulse")
+    if best in (0, len(lags) - 1):
+        raise MeasureError("the best placement lies at the edge of the search")
+    return float(centre + lags[best] + _vertex(scores, best, step))
+
+
+def _vertex(scores, best, step):
+    """Offset of a parabola's peak through the best score and its two neighbours."""
+    if not 0 < best < len(scores) - 1:
+        return 0.0
+    left, middle, right = scores[best - 1:best + 2]
+    curvature = left - 2 * middle + right
+    return 0.5 * step * (left - right) / curvature if curvature < 0 else 0.0
 
 
 def sample(t, y, times):
