@@ -46,13 +46,14 @@ def main_lobe(t, y, start=None, stop=None, sign=None):
     return vertex, y1 + a * (vertex * vertex - t1 * t1) + b * (vertex - t1)
 
 
-def pulse_centre(t, y, sigma, start, stop, step=1e-12):
+def pulse_centre(t, y, sigma, start, stop, step=1e-12, sign=None):
     """Centre and signed value of the received pulse, by correlation with its shape.
 
     The waveform is correlated with a second-derivative Gaussian of the given sigma at
     every step between start and stop, and the centre of the largest magnitude is
-    taken. Band-pass filtering can make a side lobe larger than the main lobe, but the
-    whole pulse still matches its shape best at its centre, for either polarity.
+    taken, refined between steps by a parabola. Band-pass filtering can make a side
+    lobe larger than the main lobe, but the whole pulse still matches its shape best at
+    its centre, for either polarity. With a sign, only a pulse of that sign counts.
     """
     t, y = _check(t, y)
     if start < t[0] or stop > t[-1] or stop <= start:
@@ -63,9 +64,45 @@ def pulse_centre(t, y, sigma, start, stop, step=1e-12):
     offsets = step * np.arange(-round(reach / step), round(reach / step) + 1)
     shape = stimulus.gaussian_second_derivative(offsets, sigma)
     scores = np.correlate(values, shape, mode="valid")
+    scores = np.abs(scores) if sign is None else sign * scores
     centres = grid[: len(scores)] + reach
-    best = int(np.argmax(np.abs(scores)))
-    return float(centres[best]), float(np.interp(centres[best], t, y))
+    best = int(np.argmax(scores))
+    if scores[best] <= 0:
+        raise MeasureError("no pulse in the search span" if sign is None else
+                           f"no pulse of sign {int(sign):+d} in the search span")
+    centre = centres[best] + _vertex(scores, best, step)
+    return float(centre), float(np.interp(centre, t, y))
+
+
+def matched_delay(t, received, template, centre, lobe, sign=1, reach=40e-12, half=0.25e-9,
+                  step=0.2e-12):
+    """Time at which the template's main lobe best meets the received pulse.
+
+    The template within half of its main lobe (at lobe) is slid over the received
+    waveform within reach of the pulse centre, and the placement whose product has the
+    largest value of the sent sign is taken, refined between steps by a parabola. The
+    product is the correlator's own, so the placement holds for any template shape.
+    """
+    offsets = np.arange(-half, half + step / 2, step)
+    lags = np.arange(-reach, reach + step / 2, step)
+    shape = sample(t, template, lobe + offsets)
+    cuts = sample(t, received, (centre + lags[:, None] + offsets[None, :]).ravel())
+    scores = sign * cuts.reshape(len(lags), len(offsets)) @ shape
+    best = int(np.argmax(scores))
+    if scores[best] <= 0:
+        raise MeasureError("the template does not correlate with the received pulse")
+    if best in (0, len(lags) - 1):
+        raise MeasureError("the best placement lies at the edge of the search")
+    return float(centre + lags[best] + _vertex(scores, best, step))
+
+
+def _vertex(scores, best, step):
+    """Offset of a parabola's peak through the best score and its two neighbours."""
+    if not 0 < best < len(scores) - 1:
+        return 0.0
+    left, middle, right = scores[best - 1:best + 2]
+    curvature = left - 2 * middle + right
+    return 0.5 * step * (left - right) / curvature if curvature < 0 else 0.0
 
 
 def sample(t, y, times):
