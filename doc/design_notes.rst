@@ -498,6 +498,47 @@ negative lobe at the quad, aligned the template 76 ps early and held -87.8 mV fo
 positive symbol. The probe now finds the pulse at the port by correlation with its
 shape, which picks the centre for either polarity.
 
+4.7 Probe skew between symbol signs
+-----------------------------------
+The polarity bench read 8.16 ps at typical and 5.14 ps at slow_cold against 5 ps
+(row ``alignment_skew``). The probe took the largest lobe of the port's sign at the
+quad sources, and the LNA's sign-independent part, filtered by the source node's pole,
+moves that peak in opposite directions for the two signs. Correlation with the source
+pulse's shape (sigma 33 ps, refined between the 1 ps steps by a parabola) gave 2.28 /
+2.03 / 2.15 / 1.43 ps at typical / slow_hot / slow_cold / fast_cold. A sigma fitted to
+the quad waveform (40 to 60 ps) gave 1.0 to 1.5 ps but moved the centre 8 to 13 ps
+past the pattern bench's refined peak, so the port's sigma is kept.
+
+4.8 Pulse centre off the correlator's optimum
+---------------------------------------------
+With the template on the pulse centre, the fast_cold centre moved 2.4 ps later. The
+8 ps refinement then picked -8 ps against an optimum near -4.4 ps, and the smallest
+output fell from 160.8 to 156.5 mV while the walk rose from 0.35 to 2.36 % (bench
+``pattern``, on the core's schematic). The probe now slides the template's own
+waveform over the quad-source waveform, within 40 ps of the pulse centre, and places
+the clock at the best fit. Every corner then peaks at the probe's own point, and the
+skew is 1.16 to 1.64 ps.
+
+4.9 Refinement biased by the first symbol of a run
+--------------------------------------------------
+At slow_cold the refinement had run to +24 ps. That point was the first symbol of an
+extension run, read from the operating point and so about 5 mV larger than settled
+symbols, and the chosen delay sat on the steep side of the correlation, where the
+template's latency settling (note 2.14) moved the output by 9 %. With the probe on the
+optimum no extension run is needed, and the walk at slow_cold fell from 9.16 to 4.86 %
+(bench ``pattern``, schematic core). The refinement still compares a first symbol with
+settled ones, which stays a hazard if the probe is ever off by more than a step.
+
+4.10 Low nominal output of one offset sample
+--------------------------------------------
+Offset sample 4 at slow_hot gives 52 mV of nominal output (1 of 20 under 80 mV, row
+``offset_nominal``, and the same at slow_cold). Its template lobe sits within 1 ps of
+sample 1's, its placement is within the spread of the other samples, and its
+quad-source signal is as large. The difference reaches 144 mV 0.1 ns after the centre,
+falls to 69 mV by the window's end and to 52 mV at the strobe, while out_n dips to
+0.33 V against 0.38 V in sample 1. The integrator loses the charge (rows
+``held_charge`` and ``headroom``), so alignment cannot meet this row.
+
 5 Departures from the plan
 ==========================
 
