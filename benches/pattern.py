@@ -56,6 +56,7 @@ def main():
 
     bench.report(rf_latency_ps=found["rf_latency"] * 1e12,
                  quad_latency_ps=found["quad_latency"] * 1e12,
+                 meet_latency_ps=found["meet_latency"] * 1e12,
                  template_latency_ps=found["lo_latency"] * 1e12,
                  rf_peak_mv=found["rf_peak"] * 1e3,
                  template_peak_mv=found["lo_peak"] * 1e3,
