@@ -289,6 +289,39 @@ edge, settling over about eight symbols), and 2.6 ps later at typical (bench
 much of the settling each clock edge's kick on that node explains has not been
 isolated yet. The ``pattern_walk`` row stays open at slow_cold.
 
+2.15 Third pass on the tap spread, not kept
+-------------------------------------------
+A third pass was built and measured on the core's schematic, then dropped once the
+receiver ran on the extracted core. Its steps and findings are kept here.
+
+* Each launch edge lifted the starved stages' mirror gates by 70 to 83 mV as the four
+  128/2 um mirrors left triode, on a node of about 14 pF with a 25 ns time constant,
+  so the taps moved by 2.8 ps (leading) and 4.6 ps (trailing) over eight symbols at
+  slow_cold (bench ``template``). Mirrors of 64/1 um on a local 200 uA diode settle
+  the node within 2 ns. The kick also sets the starve current: with an ideal bias the
+  main lobe was 163 ps wide at slow_cold instead of 101 ps, and small devices in the
+  local leg raised the leading-edge sigma from 3.3 to 4.6 ps at slow_hot.
+* The snap node sat at 38 mV at the operating point but near 180 mV in steady state,
+  so the launch edge came about 1 ps later from the second symbol on. A 0.3/2 um
+  leaker to vss drains it.
+* A 2 nm length shift on one tap's pull-up moved the leading crossing by 2.1 ps and
+  the width by 2.9 ps at slow_hot, because that device drove the tap buffer with a
+  122 ps edge. Every gate from the input inverter to the tap outputs was skewed toward
+  the device that carries the timed edge, and the summing capacitors were made 1.13
+  times larger.
+
+Over 20 samples at slow_hot the sigmas of the leading crossing, the trailing crossing
+and the width became 2.57, 3.15 and 3.87 ps (4.27, 5.61 and 7.07 ps before), and the
+worst sample's peak 448 mV instead of 273 mV, all on the extracted core. But the skewed
+chain widened the main lobe at the slow corners (118 ps at slow_cold against 101 ps),
+and on the extracted core the pattern bench gave 78.3 mV at slow_hot and 63.7 mV at
+slow_cold, with walks of 4.9 and 8.9 %. The bias and snap steps alone gave 84.5 and
+80.4 mV, walks of 3.0 and 7.5 %. Without either, the same benches give 82.6 and
+88.7 mV, walks of 1.2 and 8.3 %. The generator therefore stays as it was, and the
+spread rows, the peak under mismatch at slow_hot and the walk at slow_cold stay open.
+The remaining width spread comes from two tap paths of about ten devices each; the
+largest shares are the pull-up (2.7 ps) and the sensing pair (2.5 ps).
+
 3 Multiplier and integrator
 ===========================
 
