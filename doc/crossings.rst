@@ -4,9 +4,11 @@ Receiver at crossings
 
 .. This file is written by tools/crossings.py (make crossings); do not edit it.
 
-Each block's shortest benches were run once on the schematic, without mismatch, at
-the crossings of the corners that the specification's ranges allow, with
-``signoff sim crossings/receiver.toml BENCH --corner CROSSING --samples 0``. The crossings are listed below.
+Each block's shortest benches were run once, without mismatch, at the crossings of
+the corners that the specification's ranges allow, with
+``signoff sim crossings/receiver.toml BENCH --corner CROSSING --samples 0``. The multiplier and
+integrator are simulated from their extraction (``make pex``) and the other blocks
+from their schematics. The crossings are listed below.
 
 * ``fast_hot_low``: ff, 1.08 V, 85 C, bcs passives and HBTs
 * ``slow_cold_bcs``: ss, 1.08 V, -40 C, bcs passives and HBTs
@@ -29,105 +31,105 @@ Every row that the benches judge is given below, failures too.
      - fast_hot_low
      - largest S11 from 3.1 to 10.6 GHz
      - at most -8
-     - -9.2053
+     - -9.2059
      - dB
      - met on the schematic
    * - frontend
      - fast_hot_low
      - largest S11 from 3.1 to 10.6 GHz
      - at most -10
-     - -9.2053
+     - -9.2059
      - dB
      - missed on the schematic (stretch)
    * - frontend
      - fast_hot_low
      - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
      - at least 10
-     - 15.381
+     - 14.904
      - dB
      - met on the schematic
    * - frontend
      - slow_cold_bcs
      - largest S11 from 3.1 to 10.6 GHz
      - at most -8
-     - -9.0868
+     - -9.0849
      - dB
      - met on the schematic
    * - frontend
      - slow_cold_bcs
      - largest S11 from 3.1 to 10.6 GHz
      - at most -10
-     - -9.0868
+     - -9.0849
      - dB
      - missed on the schematic (stretch)
    * - frontend
      - slow_cold_bcs
      - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
      - at least 10
-     - 14.688
+     - 14.399
      - dB
      - met on the schematic
    * - frontend
      - fast_cold_wcs
      - largest S11 from 3.1 to 10.6 GHz
      - at most -8
-     - -9.2834
+     - -9.282
      - dB
      - met on the schematic
    * - frontend
      - fast_cold_wcs
      - largest S11 from 3.1 to 10.6 GHz
      - at most -10
-     - -9.2834
+     - -9.282
      - dB
      - missed on the schematic (stretch)
    * - frontend
      - fast_cold_wcs
      - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
      - at least 10
-     - 15.736
+     - 15.291
      - dB
      - met on the schematic
    * - noise
      - fast_hot_low
      - largest noise figure from 3.1 to 10.6 GHz, from .noise
      - at most 6
-     - 4.0621
+     - 4.0629
      - dB
      - met on the schematic
    * - noise
      - fast_hot_low
      - noise figure averaged over 3.1 to 10.6 GHz, from .noise
      - at most 4.5
-     - 3.6793
+     - 3.6804
      - dB
      - met on the schematic (stretch)
    * - noise
      - slow_cold_bcs
      - largest noise figure from 3.1 to 10.6 GHz, from .noise
      - at most 6
-     - 3.0653
+     - 3.066
      - dB
      - met on the schematic
    * - noise
      - slow_cold_bcs
      - noise figure averaged over 3.1 to 10.6 GHz, from .noise
      - at most 4.5
-     - 2.9911
+     - 2.9921
      - dB
      - met on the schematic (stretch)
    * - noise
      - fast_cold_wcs
      - largest noise figure from 3.1 to 10.6 GHz, from .noise
      - at most 6
-     - 3.2571
+     - 3.2567
      - dB
      - met on the schematic
    * - noise
      - fast_cold_wcs
      - noise figure averaged over 3.1 to 10.6 GHz, from .noise
      - at most 4.5
-     - 2.9441
+     - 2.9446
      - dB
      - met on the schematic (stretch)
    * - stability
@@ -155,189 +157,189 @@ Every row that the benches judge is given below, failures too.
      - fast_hot_low
      - peak differential template at the quad gates
      - at least 300
-     - 309.7
+     - 294.08
      - mV
-     - met on the schematic
+     - missed on the schematic
    * - template
      - fast_hot_low
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 47.28
+     - 43.845
      - mV
      - missed on the schematic
    * - template
      - slow_cold_bcs
      - peak differential template at the quad gates
      - at least 300
-     - 328.4
+     - 307.61
      - mV
      - met on the schematic
    * - template
      - slow_cold_bcs
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 34.777
+     - 37.486
      - mV
      - missed on the schematic
    * - template
      - fast_cold_wcs
      - peak differential template at the quad gates
      - at least 300
-     - 697.96
+     - 662.41
      - mV
      - met on the schematic
    * - template
      - fast_cold_wcs
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 37.109
+     - 31.429
      - mV
      - missed on the schematic
    * - core
      - fast_hot_low
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -10.14
+     - -13.641
      - %
-     - missed on the schematic
+     - missed
    * - core
      - fast_hot_low
      - capacitance on each x node in hold, every parasitic included
      - at most 350
-     - 328.45
+     - 287.52
      - fF
-     - met on the schematic
+     - met
    * - core
      - fast_hot_low
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 54.274
+     - 124.62
      - mV
-     - missed on the schematic
+     - missed
    * - core
      - slow_cold_bcs
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -5.242
+     - -4.8738
      - %
-     - missed on the schematic
+     - met
    * - core
      - slow_cold_bcs
      - capacitance on each x node in hold, every parasitic included
      - at most 350
-     - 332.78
+     - 294.33
      - fF
-     - met on the schematic
+     - met
    * - core
      - slow_cold_bcs
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 35.764
+     - 92.947
      - mV
-     - missed on the schematic
+     - missed
    * - core
      - fast_cold_wcs
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -7.8326
+     - -13.422
      - %
-     - missed on the schematic
+     - missed
    * - core
      - fast_cold_wcs
      - capacitance on each x node in hold, every parasitic included
      - at most 350
-     - 338.39
+     - 287.49
      - fF
-     - met on the schematic
+     - met
    * - core
      - fast_cold_wcs
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 93.122
+     - 210.43
      - mV
-     - missed on the schematic
+     - missed
    * - cmfb
      - fast_hot_low
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 51.643
+     - 51.309
      - deg
-     - met on the schematic
+     - met
    * - cmfb
      - fast_hot_low
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 91.728
+     - 91.862
      - deg
-     - met on the schematic
+     - met
    * - cmfb
      - slow_cold_bcs
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 55.037
+     - 54.584
      - deg
-     - met on the schematic
+     - met
    * - cmfb
      - slow_cold_bcs
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 90.239
+     - 90.323
      - deg
-     - met on the schematic
+     - met
    * - cmfb
      - fast_cold_wcs
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 63.041
+     - 61.128
      - deg
-     - met on the schematic
+     - met
    * - cmfb
      - fast_cold_wcs
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 90.565
+     - 90.683
      - deg
-     - met on the schematic
+     - met
    * - hold
      - fast_hot_low
      - quad current in hold, dummy gates at vdd, as a share of the RF current
      - at most 1
-     - 0.60896
+     - 0.60897
      - %
-     - met on the schematic
+     - met
    * - hold
      - slow_cold_bcs
      - quad current in hold, dummy gates at vdd, as a share of the RF current
      - at most 1
      - 0.0017776
      - %
-     - met on the schematic
+     - met
    * - hold
      - fast_cold_wcs
      - quad current in hold, dummy gates at vdd, as a share of the RF current
      - at most 1
-     - 3.0909
+     - 3.091
      - %
-     - missed on the schematic
+     - missed
    * - headroom
      - fast_hot_low
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - -7.6144
+     - -16.68
      - mV
      - missed on the schematic
    * - headroom
      - slow_cold_bcs
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - -10.134
+     - 30.339
      - mV
      - missed on the schematic
    * - headroom
      - fast_cold_wcs
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - -80.525
+     - -84.435
      - mV
      - missed on the schematic
 
