@@ -733,3 +733,18 @@ extracted core.
    cascode the loads less well, so the held charge error at slow_hot grew from -8 to
    -12.5 %, and without the coupling capacitors the x switch gates' step reaches the
    common mode (rows ``window_drift`` and ``headroom``, which were open before).
+
+7.5 Nominal output under mismatch on the extracted core
+-------------------------------------------------------
+Without mismatch the extracted core meets the integrated output at every corner, but
+under the offset bench's 20 samples the nominal output falls below 80 mV in 1 sample at
+typical, 8 at slow_hot and 11 at slow_cold (none at fast_cold), and sample 7 gives only
+62, 15 and 8 mV there. In sample 7 at slow_cold the x common mode falls to 0.45 V in the
+window against 0.57 V in sample 1, and the held difference to 35 mV against 100 mV,
+so the devices on x run out of headroom and the signal is lost. Its offset ratio of
+0.67 takes the 3-sigma range of the locked ``offset`` row over 0.5 at slow_cold. The
+extracted core has lost the gd coupling capacitors that cancelled the x switch gates'
+step (note 7.4) and so dips further than the schematic did, which is the same
+common-mode shortfall as the rows ``window_drift`` and ``headroom``. The fix is a
+common-mode correction that holds x in the window, not a change of alignment; it is
+not built yet.

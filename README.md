@@ -39,70 +39,31 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit 80b06a0 on
-2026-12-21. The receiver's rows are judged on the schematics with
-estimated wire loads, marked `schematic`. The multiplier and integrator are drawn,
-and their own rows are judged on the extracted layouts, marked `layout`. The margin
-is the distance of the worst figure from the nearest limit, negative where the row is
-missed. Rows that are missed stand in `signoff/pending` with their reasons. That run
-ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF FAIL` for the
-receiver, on the row alignment_skew alone, which had been met before and was then
-added to the pending list with its figure; the later commits change only the pending
-list and the documents. The tables are written by
+Every figure below was made by `.ci/run` on a clean clone of commit RUN_COMMIT on
+RUN_DATE. In every bench of the receiver the multiplier and integrator are simulated from
+their extracted layouts (`make pex`) and the other blocks from their schematics, which
+signoff marks `schematic`; the core bench and the hold bench hold no other block. The
+drawn cells' own rows are judged on Magic's extraction of each cell, marked `layout`.
+The margin is the distance of the worst figure from the nearest limit, negative where
+the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
+RUN_VERDICT The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
 
 The locked rows of the specification are listed below.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| s11 | <= -8 | dB | -9.29 | -9.97 | -9.22 | -9.07 | 1.07 | schematic |
-| s11_stretch | <= -10 | dB | -9.29 | -9.97 | -9.22 | -9.07 | -0.93 | schematic |
-| gain | >= 10 | dB | 15.3 | 12.4 | 14.6 | 15.5 | 2.4 | schematic |
-| noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 0.96 | schematic |
-| noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  | 1.09 | schematic |
-| lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 0.0741 | schematic |
-| function_typical | >= 80 | mV | 124 |  |  |  | 44.4 | schematic |
-| integrated_output | >= 80 | mV | 124 | 94.2 | 108 | 161 | 14.2 | schematic |
-| carry | <= 4 | mV | 6.71e-08 | 8.04e-06 | 9.42e-06 | 1.78e-09 | 4 | schematic |
-| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.0863 to 0.0836 | -0.11 to 0.0899 | -0.135 to 0.118 | -0.0727 to 0.0807 | 0.365 | schematic |
-| power | <= 24 | mW | 23.1 |  |  |  | 0.879 | schematic |
-| cmfb_phase_margin | >= 45 | deg | 57.8 | 58.6 | 62.1 | 57 | 12 | schematic |
-| startup | <= 1000 | ns | 77.8 | 77.8 | 151 | 59.6 | 849 | schematic |
-| model_agreement | >= -10 and <= 10 | % |  |  |  |  |  | none |
+LOCKED_TABLE
 
 The rows below are the project's own, one for each bound that a design review put on a
 block.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| quad_mismatch | <= 1.5 (sigma) | % | 1.15 |  | 1.43 |  | 0.0659 | schematic |
-| load_mismatch | <= 0.5 (sigma) | % | 0.232 |  | 0.232 |  | 0.268 | schematic |
-| headroom | >= 50 | mV | -52.5 | -39.8 | -90.8 | -31.3 | -141 | schematic |
-| template_peak | >= 300 | mV | 563 | 389 | 485 | 631 | 89 | schematic |
-| template_common_mode | <= 20 | mV | 18.6 | 15.8 | 15 | 47.1 | -27.1 | schematic |
-| held_charge | >= -5 and <= 5 | % | -6.89 |  | -7.72 | -5.07 | -2.72 | schematic |
-| x_capacitance | <= 350 | fF | 333 | 341 | 343 | 327 | 6.52 | schematic |
-| window_drift | >= -15 and <= 15 | mV | 62 | -61.6 | -58.6 | 219 | -204 | schematic |
-| quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.523 | schematic |
-| vcm_phase_margin | >= 45 | deg | 91 | 92.7 | 90.7 | 89.8 | 44.8 | schematic |
-| pattern_walk | <= 3 | % | 0.746 | 1.77 | 9.16 | 0.352 | -6.16 | schematic |
-| startup_symbol | >= -2 and <= 2 | % | -0.388 | 1.52 | 1.55 | 0.12 | 0.446 | schematic |
-| offset_nominal | >= 80 | mV | 90.2 to 148 | 50.4 to 107 | 48.8 to 129 | 124 to 196 | -31.2 | schematic |
-| alignment_skew | <= 5 | ps | 8.16 | 4.36 | 5.14 | 4.76 | -3.16 | schematic |
-| template_peak_mismatch | >= 300 | mV |  | 303 to 451 |  |  | 3.03 | schematic |
-| template_lead_spread | <= 3 (sigma) | ps |  | 4.25 |  |  | -1.25 | schematic |
-| template_trail_spread | <= 3 (sigma) | ps |  | 5.56 |  |  | -2.56 | schematic |
-| template_width_spread | <= 3 (sigma) | ps |  | 7.02 |  |  | -4.02 | schematic |
+PROJECT_TABLE
 
 The drawn cells are judged in configurations of kind analog, each with one row on a
 short bench of its own, on the extracted layout.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| conversion_gain | >= 1.3 | mS | 1.82 | 1.43 | 2.36 | 2.33 | 0.13 | layout |
-| held_output | >= 120 | mV | 158 | 134 | 147 | 166 | 13.8 | layout |
+ANALOG_TABLE
 
 The layouts of the multiplier and integrator are shown below. They are drawn by
 `layout/multiplier.py` and `layout/integrator.py` from the kit's PCells (`make layout`),
@@ -170,32 +131,16 @@ The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset bench's figure covers all 20 samples, the
 template bench's figure at slow_hot covers its 20 mismatch samples, and the mismatch
-bench runs only at the two corners of its rows. The whole CI run took 48 minutes of wall
-time on 8 cores, with four other simulations sharing the machine for its first twelve
-minutes. That is above the 30 minutes aimed at; the offset, startup and template samples
-take most of it.
+bench runs only at the two corners of its rows. The whole CI run took RUN_MINUTES minutes of
+wall time on 8 cores. That is above the 30 minutes aimed at; the offset, startup and
+template samples take most of it.
 
-| bench | typical | slow_hot | slow_cold | fast_cold |
-|---|---:|---:|---:|---:|
-| cmfb | 1 | 1 | 1 | 1 |
-| core | 14 | 16 | 18 | 16 |
-| frontend | 1 | 2 | 2 | 2 |
-| headroom | 43 | 41 | 42 | 43 |
-| hold | 0 | 0 | 0 | 0 |
-| mismatch | 5 | not run | 6 | not run |
-| noise | 2 | 1 | 1 | 2 |
-| offset | 2596 | 1951 | 1900 | 1666 |
-| pattern | 665 | 653 | 799 | 654 |
-| polarity | 48 | 50 | 45 | 50 |
-| stability | 0 | 0 | 0 | 0 |
-| startup | 1128 | 1028 | 1028 | 1279 |
-| template | 93 | 2361 | 102 | 106 |
+CPU_TABLE
 
 ## 5 Open items
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part
-not built yet: the receiver's rows on the extracted core, the behavioural model, the
-datasheet and the model's circuit fault. The design failures met so far, with their
+not built yet: the behavioural model, the datasheet and the model's circuit fault. The design failures met so far, with their
 causes and fixes, are in `doc/design_notes.rst`, the design reviews' findings with the
 bench that covers each are in `doc/design_review.rst`, and the crossings of the corners
 are recorded in `doc/crossings.rst`.
