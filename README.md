@@ -39,31 +39,72 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit RUN_COMMIT on
-RUN_DATE. In every bench of the receiver the multiplier and integrator are simulated from
-their extracted layouts (`make pex`) and the other blocks from their schematics, which
-signoff marks `schematic`; the core bench and the hold bench hold no other block. The
-drawn cells' own rows are judged on Magic's extraction of each cell, marked `layout`.
+Every figure below was made by `.ci/run` on a clean clone of commit 1579c67 on
+2026-12-21. In every bench of the receiver the multiplier and integrator are simulated from
+their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
+marks a row `schematic` where any block of its bench comes from a schematic, and
+`configured` where every block comes from the extraction. The drawn cells' own rows are
+judged on Magic's extraction of each cell, marked `layout`.
 The margin is the distance of the worst figure from the nearest limit, negative where
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
-RUN_VERDICT The tables are written by
+That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF FAIL`
+for the receiver on the rows offset and startup_symbol, both met on the schematic core
+before, which were then added to the pending list with their figures. The later commits
+change only the pending list and the documents. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
 
 The locked rows of the specification are listed below.
 
-LOCKED_TABLE
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| s11 | <= -8 | dB | -9.29 | -9.97 | -9.22 | -9.09 | 1.09 | schematic |
+| s11_stretch | <= -10 | dB | -9.29 | -9.97 | -9.22 | -9.09 | -0.905 | schematic |
+| gain | >= 10 | dB | 14.8 | 11.8 | 14.2 | 15.2 | 1.82 | schematic |
+| noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 0.96 | schematic |
+| noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  | 1.09 | schematic |
+| lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 0.0741 | schematic |
+| function_typical | >= 80 | mV | 109 |  |  |  | 29 | schematic |
+| integrated_output | >= 80 | mV | 109 | 82.6 | 88.7 | 145 | 2.64 | schematic |
+| carry | <= 4 | mV | 0.242 | 0.26 | 0.275 | 0.167 | 3.72 | schematic |
+| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.154 to 0.206 | -0.225 to 0.276 | -0.457 to 0.541 | -0.115 to 0.17 | -0.0414 | schematic |
+| power | <= 24 | mW | 23.1 |  |  |  | 0.912 | schematic |
+| cmfb_phase_margin | >= 45 | deg | 56.9 | 57.9 | 60.9 | 56.5 | 11.5 | configured |
+| startup | <= 1000 | ns | 77.8 | 86.9 | 151 | 59.6 | 849 | schematic |
+| model_agreement | >= -10 and <= 10 | % |  |  |  |  |  | none |
 
 The rows below are the project's own, one for each bound that a design review put on a
 block.
 
-PROJECT_TABLE
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| quad_mismatch | <= 1.5 (sigma) | % | 1.07 |  | 1.32 |  | 0.179 | configured |
+| load_mismatch | <= 0.5 (sigma) | % | 0.274 |  | 0.279 |  | 0.221 | configured |
+| headroom | >= 50 | mV | -22.4 | 6.95 | -62.1 | -13.7 | -112 | schematic |
+| template_peak | >= 300 | mV | 531 | 363 | 452 | 595 | 62.7 | schematic |
+| template_common_mode | <= 20 | mV | 20.6 | 9.69 | 15.6 | 42.1 | -22.1 | schematic |
+| held_charge | >= -5 and <= 5 | % | -9.98 |  | -6.66 | -7.77 | -4.98 | configured |
+| x_capacitance | <= 350 | fF | 289 | 293 | 295 | 287 | 55.2 | configured |
+| window_drift | >= -15 and <= 15 | mV | 154 | -47.6 | -39.5 | 369 | -354 | configured |
+| quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.523 | configured |
+| vcm_phase_margin | >= 45 | deg | 91.2 | 92.8 | 90.8 | 89.9 | 44.9 | configured |
+| pattern_walk | <= 3 | % | 0.744 | 1.25 | 8.29 | 2.16 | -5.29 | schematic |
+| startup_symbol | >= -2 and <= 2 | % | 0.931 | -0.584 | -5.08 | 2.45 | -3.08 | schematic |
+| offset_nominal | >= 80 | mV | 61.7 to 128 | 15.2 to 94.4 | 8.24 to 136 | 90 to 176 | -71.8 | schematic |
+| alignment_skew | <= 5 | ps | 1.77 | 1.41 | 1.17 | 1.43 | 3.23 | schematic |
+| template_peak_mismatch | >= 300 | mV |  | 273 to 410 |  |  | -26.9 | schematic |
+| template_lead_spread | <= 3 (sigma) | ps |  | 4.27 |  |  | -1.27 | schematic |
+| template_trail_spread | <= 3 (sigma) | ps |  | 5.61 |  |  | -2.61 | schematic |
+| template_width_spread | <= 3 (sigma) | ps |  | 7.07 |  |  | -4.07 | schematic |
 
 The drawn cells are judged in configurations of kind analog, each with one row on a
 short bench of its own, on the extracted layout.
 
-ANALOG_TABLE
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---|
+| conversion_gain | >= 1.3 | mS | 1.82 | 1.43 | 2.36 | 2.33 | 0.13 | layout |
+| held_output | >= 120 | mV | 210 | 152 | 181 | 217 | 31.6 | layout |
 
 The layouts of the multiplier and integrator are shown below. They are drawn by
 `layout/multiplier.py` and `layout/integrator.py` from the kit's PCells (`make layout`),
@@ -98,7 +139,7 @@ with their schematics less the estimated wire capacitors (`Cw...`), which stand 
 the wiring that the layout draws. The receiver simulates the multiplier and integrator
 from `build/pex/`, Magic's extraction with each device's fingers written back as one
 instance and the kit's per-finger fringe capacitance kept as fixed capacitors
-(`tools/pex.py`), which simulates as Magic's own netlist within 0.1 % and five times
+(`tools/pex.py`), which simulates as Magic's own netlist within 0.1 % and four times
 faster. The block configurations judge Magic's own netlist.
 
 ## 4 Benches
@@ -131,11 +172,25 @@ The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset bench's figure covers all 20 samples, the
 template bench's figure at slow_hot covers its 20 mismatch samples, and the mismatch
-bench runs only at the two corners of its rows. The whole CI run took RUN_MINUTES minutes of
+bench runs only at the two corners of its rows. The whole CI run took 37 minutes of
 wall time on 8 cores. That is above the 30 minutes aimed at; the offset, startup and
 template samples take most of it.
 
-CPU_TABLE
+| bench | typical | slow_hot | slow_cold | fast_cold |
+|---|---:|---:|---:|---:|
+| cmfb | 1 | 1 | 1 | 1 |
+| core | 14 | 15 | 16 | 13 |
+| frontend | 1 | 2 | 1 | 2 |
+| headroom | 46 | 45 | 45 | 37 |
+| hold | 0 | 0 | 0 | 0 |
+| mismatch | 5 | not run | 6 | not run |
+| noise | 1 | 1 | 1 | 1 |
+| offset | 1852 | 1955 | 1672 | 1951 |
+| pattern | 458 | 456 | 497 | 490 |
+| polarity | 33 | 38 | 37 | 41 |
+| stability | 0 | 0 | 0 | 0 |
+| startup | 878 | 784 | 797 | 927 |
+| template | 74 | 1674 | 77 | 78 |
 
 ## 5 Open items
 
