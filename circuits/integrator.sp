@@ -15,8 +15,10 @@ XMpv     pv    pv    vdd   vdd sg13_lv_pmos w=8u   l=1u    ng=1  as=2.72p ad=2.7
 XMpvcm   vcm_ref pv  vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * vcm: 25 uA into rppd referred to vss, like the quad's source margin below it;
-* the copy vcmr terminates the replica, so the amplifier's reference stays still
-XRcm     vcm_ref vss vss   rppd w=0.5u l=55u
+* the copy vcmr terminates the replica, so the amplifier's reference stays still.
+* 60 um puts vcm about 50 mV above the first 55 um, so that x, which dips
+* in the window, keeps the quad out of triode under mismatch at slow_cold
+XRcm     vcm_ref vss vss   rppd w=0.5u l=60u
 XCcmf    vcm_ref vss cap_cmim w=25u l=25u
 
 * vcm buffer, a 5-transistor OTA at unity gain with 300 uA of tail, its
@@ -31,7 +33,7 @@ XMbpa    ba    ba    vdd   vdd sg13_lv_pmos w=30u  l=0.5u  ng=6  as=5.44p ad=5.1
 XMbpb    vcm   ba    vdd   vdd sg13_lv_pmos w=30u  l=0.5u  ng=6  as=5.44p ad=5.1p  ps=39.9u pd=36.4u
 XCcm     vcm   vss   cap_cmim w=50u l=50u
 XMpvcr   vcmr  pv    vdd   vdd sg13_lv_pmos w=4u   l=1u    ng=1  as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRcmr    vcmr  vss   vss   rppd w=0.5u l=55u
+XRcmr    vcmr  vss   vss   rppd w=0.5u l=60u
 XCcmr    vcmr  vss   cap_cmim w=36u l=36u
 
 * vcas: switch replica at 1/1.7 under a 0.22 V drop, so each load keeps about
@@ -92,14 +94,16 @@ XMe2n    dg    dgb   vss   vss sg13_lv_nmos w=2u   l=0.13u ng=1  as=0.68p ad=0.6
 
 * The x switch gates follow the pin through one stage, like the quad's
 * dummies, and the dummy switch gates take one stage more, so at window start
-* the dummy breaks after x makes. At window end a PMOS on the pin starts
-* pulling gd down at once, the input inverter rises fast (it falls slowly, so
-* the dummy still breaks late at window start), and the weak gx pull-up slows
-* the x switch, so the dummy conducts before x breaks. The loads run on for a few tens of ps
-* after the quad stops, which lifts x by about 0.1 V in hold and keeps the
-* quad off from its drain side.
+* the dummy breaks about 50 ps after x makes. The input inverter's pull-down
+* is 32 um: at 8 um the dummy broke 150 ps late, and the loads fed x only
+* half their current while the quad already drew its full share, which
+* dipped x by 0.25 V at slow_cold. At window end a PMOS on the pin starts
+* pulling gd down at once and the weak gx pull-up slows the x switch, so the
+* dummy conducts before x breaks. The loads run on for a few tens of ps
+* after the quad stops, which lifts x in hold and keeps the quad off from
+* its drain side.
 XMi0p    wbi   window vdd  vdd sg13_lv_pmos w=48u  l=0.13u ng=6  as=12.2p ad=9.12p ps=74.8u pd=50.3u
-XMi0n    wbi   window vss  vss sg13_lv_nmos w=8u   l=0.13u ng=1  as=2.72p ad=2.72p ps=16.7u pd=16.7u
+XMi0n    wbi   window vss  vss sg13_lv_nmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMgxu    gx    window vdd  vdd sg13_lv_pmos w=24u  l=0.13u ng=2  as=8.16p ad=4.56p ps=49.4u pd=24.8u
 XMgxn    gx    window vcas vss sg13_lv_nmos w=96u  l=0.13u ng=8  as=21.8p ad=18.2p ps=124u  pd=99u
 XMgdu    gd    wbi   vdd   vdd sg13_lv_pmos w=32u  l=0.13u ng=4  as=8.48p ad=6.08p ps=50.1u pd=33.5u
