@@ -157,49 +157,49 @@ Every row that the benches judge is given below, failures too.
      - fast_hot_low
      - peak differential template at the quad gates
      - at least 300
-     - 294.08
+     - 296.26
      - mV
      - missed on the schematic
    * - template
      - fast_hot_low
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 43.845
+     - 39.101
      - mV
      - missed on the schematic
    * - template
      - slow_cold_bcs
      - peak differential template at the quad gates
      - at least 300
-     - 307.61
+     - 309.85
      - mV
      - met on the schematic
    * - template
      - slow_cold_bcs
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 37.486
+     - 28.217
      - mV
      - missed on the schematic
    * - template
      - fast_cold_wcs
      - peak differential template at the quad gates
      - at least 300
-     - 662.41
+     - 670.3
      - mV
      - met on the schematic
    * - template
      - fast_cold_wcs
      - largest common-mode excursion of the template during the pulse
      - at most 20
-     - 31.429
+     - 30.16
      - mV
      - missed on the schematic
    * - core
      - fast_hot_low
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -13.641
+     - -22.586
      - %
      - missed
    * - core
@@ -213,16 +213,16 @@ Every row that the benches judge is given below, failures too.
      - fast_hot_low
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 124.62
+     - 146.16
      - mV
      - missed
    * - core
      - slow_cold_bcs
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -4.8738
+     - -6.5109
      - %
-     - met
+     - missed
    * - core
      - slow_cold_bcs
      - capacitance on each x node in hold, every parasitic included
@@ -234,14 +234,14 @@ Every row that the benches judge is given below, failures too.
      - slow_cold_bcs
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 92.947
+     - 123.51
      - mV
      - missed
    * - core
      - fast_cold_wcs
      - held output against Q/C for a known differential charge into the quad
      - at least -5, at most 5
-     - -13.422
+     - -24.468
      - %
      - missed
    * - core
@@ -255,49 +255,49 @@ Every row that the benches judge is given below, failures too.
      - fast_cold_wcs
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
-     - 210.43
+     - 224.46
      - mV
      - missed
    * - cmfb
      - fast_hot_low
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 51.309
+     - 51.386
      - deg
      - met
    * - cmfb
      - fast_hot_low
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 91.862
+     - 92.287
      - deg
      - met
    * - cmfb
      - slow_cold_bcs
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 54.584
+     - 54.649
      - deg
      - met
    * - cmfb
      - slow_cold_bcs
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 90.323
+     - 90.25
      - deg
      - met
    * - cmfb
      - fast_cold_wcs
      - phase margin of the common-mode feedback loop
      - at least 45
-     - 61.128
+     - 60.349
      - deg
      - met
    * - cmfb
      - fast_cold_wcs
      - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
      - at least 45
-     - 90.683
+     - 90.884
      - deg
      - met
    * - hold
@@ -325,21 +325,21 @@ Every row that the benches judge is given below, failures too.
      - fast_hot_low
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - -16.68
+     - -83.301
      - mV
      - missed on the schematic
    * - headroom
      - slow_cold_bcs
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - 30.339
+     - 35.078
      - mV
      - missed on the schematic
    * - headroom
      - fast_cold_wcs
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
-     - -84.435
+     - -112.42
      - mV
      - missed on the schematic
 

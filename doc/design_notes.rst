@@ -748,3 +748,51 @@ step (note 7.4) and so dips further than the schematic did, which is the same
 common-mode shortfall as the rows ``window_drift`` and ``headroom``. The fix is a
 common-mode correction that holds x in the window, not a change of alignment; it is
 not built yet.
+
+7.6 x common mode in the window, second pass
+--------------------------------------------
+Offset sample 7 at slow_cold (note 7.5) was run again with the currents of the loads,
+switches, RF pair and quad saved. For the first 150 ps of the window the loads fed x
+only about half their current, because the dummy switches broke 150 ps after the x
+switches made, while the quad already drew its full share; x fell from 0.72 to 0.33 V,
+the quad sources sat at 0.25 V, and with 0.1 V across it the quad went into triode and
+evened out x_p and x_n (0.113 V of difference 100 ps after the centre, 0.020 V at the
+strobe). In the same sample the quad reference drew 190 uA against 149 uA in sample 1:
+the mirror of the RF replica (XMmir, 5/0.13 um) works at another drain voltage than
+the replica and mismatches by tens of percent, so lo_bias stood 91 mV higher and the
+quad sources with it. The attempts below were each made on the extracted core.
+
+1. The pull-down of the integrator's input inverter went from 8 to 32 um, so that the
+   dummy switches break about 50 ps after the x switches make. In the core bench the
+   dip at slow_cold fell from -250 to -183 mV and the drift from -39.5 to 9.8 mV, and
+   slow_hot's drift from -47.6 to 2.2 mV, while typical's rose from 154 to 191 mV and
+   fast_cold's from 369 to 411 mV. Sample 7 at slow_cold then held 56 mV at the strobe
+   instead of 20 mV (one offset run). Kept.
+2. With 1, the gd coupling capacitors of note 7.4 went back in at 3, 4 and 5 um. Each
+   step took about 30 mV off the dip but 3 % off the held charge (typical -16.1, -18.7
+   and -22.0 % against -13.0 %) and put x at 303 to 336 fF (core bench); on offset
+   sample 2 at slow_hot 3 um gave 72.8 mV against 72.7 mV. Not kept.
+3. With 1, vcm went up by about 50 mV (XRcm and XRcmr from 55 to 60 um). The offset
+   bench's worst nominal output became 83.0 mV at slow_cold (8.2 mV before), 96.7 mV at
+   typical (61.7), 117.5 mV at fast_cold (90.0) and 72.7 mV at slow_hot (15.2), with 4
+   samples of 20 under 80 mV at slow_hot, and the offset ratio stays within -0.18 to
+   0.18 at 3 sigma at every corner (-0.457 to 0.541 at slow_cold before). The pattern
+   bench's smallest integrated output is 89.8 mV at slow_hot (82.6 before). The cost is
+   in the project rows: the held charge at typical is -17.2 % (-10.0 before), and the x
+   switches keep 65 mV too little VSD at typical while x waits at vcm (row
+   ``headroom``). Kept.
+4. vcm trials on offset sample 2 at slow_hot, the worst there, with XRcm and XRcmr at
+   50, 55, 60 and 65 um gave 77.5, 75.8, 72.7 and 67.5 mV: slow_hot wants a lower vcm
+   than slow_cold, so a vcm that falls with temperature would serve both. Not built.
+
+Figures are from ``signoff sim`` on commit add0fe3: benches offset (20 samples at each
+corner), pattern, core and headroom, and single runs of offset samples with the
+netlist edits named. What is left is the common-mode balance itself. At 1.32 V the
+dummies hold the quad sources at 0.86 V in hold, and at window start the RF current
+spends about 250 ps discharging them to 0.3 V while the loads already feed x, so x
+rises by about 0.4 V at fast_cold (row ``window_drift``); at the slow corners the
+balance is even. A dummy gate level referred to lo_bias rather than vdd, or a servo that
+reads x's common mode after each window and trims the load current, would remove the
+corner dependence, and a quad reference mirror at the replica's drain voltage the
+lo_bias spread. Each is a new bias scheme or loop and needs its review first; none is
+built yet.
