@@ -39,7 +39,7 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit 1579c67 on
+Every figure below was made by `.ci/run` on a clean clone of commit ee58bf0 on
 2026-12-21. In every bench of the receiver the multiplier and integrator are simulated from
 their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
 marks a row `schematic` where any block of its bench comes from a schematic, and
@@ -47,10 +47,10 @@ marks a row `schematic` where any block of its bench comes from a schematic, and
 judged on Magic's extraction of each cell, marked `layout`.
 The margin is the distance of the worst figure from the nearest limit, negative where
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
-That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF FAIL`
-for the receiver on the rows offset and startup_symbol, both met on the schematic core
-before, which were then added to the pending list with their figures. The later commits
-change only the pending list and the documents. The tables are written by
+That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF OPEN`
+for the receiver, with every failure on the pending list. The later commits change only
+the pending list, whose figures for startup_symbol and the template rows were then
+brought to that run's, and the documents. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
@@ -65,13 +65,13 @@ The locked rows of the specification are listed below.
 | noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 0.96 | schematic |
 | noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  | 1.09 | schematic |
 | lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 0.0741 | schematic |
-| function_typical | >= 80 | mV | 109 |  |  |  | 29 | schematic |
-| integrated_output | >= 80 | mV | 109 | 82.6 | 88.7 | 145 | 2.64 | schematic |
-| carry | <= 4 | mV | 0.242 | 0.26 | 0.275 | 0.167 | 3.72 | schematic |
-| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.154 to 0.206 | -0.225 to 0.276 | -0.457 to 0.541 | -0.115 to 0.17 | -0.0414 | schematic |
-| power | <= 24 | mW | 23.1 |  |  |  | 0.912 | schematic |
-| cmfb_phase_margin | >= 45 | deg | 56.9 | 57.9 | 60.9 | 56.5 | 11.5 | configured |
-| startup | <= 1000 | ns | 77.8 | 86.9 | 151 | 59.6 | 849 | schematic |
+| function_typical | >= 80 | mV | 115 |  |  |  | 34.9 | schematic |
+| integrated_output | >= 80 | mV | 115 | 89.8 | 131 | 141 | 9.76 | schematic |
+| carry | <= 4 | mV | 0.241 | 0.252 | 0.268 | 0.217 | 3.73 | schematic |
+| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.133 to 0.145 | -0.18 to 0.17 | -0.176 to 0.165 | -0.1 to 0.127 | 0.32 | schematic |
+| power | <= 24 | mW | 23.1 |  |  |  | 0.889 | schematic |
+| cmfb_phase_margin | >= 45 | deg | 56.4 | 59.1 | 60.6 | 56.3 | 11.3 | configured |
+| startup | <= 1000 | ns | 68.7 | 77.8 | 151 | 59.6 | 849 | schematic |
 | model_agreement | >= -10 and <= 10 | % |  |  |  |  |  | none |
 
 The rows below are the project's own, one for each bound that a design review put on a
@@ -80,23 +80,23 @@ block.
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
 |---|---|---|---:|---:|---:|---:|---:|---|
 | quad_mismatch | <= 1.5 (sigma) | % | 1.07 |  | 1.32 |  | 0.179 | configured |
-| load_mismatch | <= 0.5 (sigma) | % | 0.274 |  | 0.279 |  | 0.221 | configured |
-| headroom | >= 50 | mV | -22.4 | 6.95 | -62.1 | -13.7 | -112 | schematic |
-| template_peak | >= 300 | mV | 531 | 363 | 452 | 595 | 62.7 | schematic |
-| template_common_mode | <= 20 | mV | 20.6 | 9.69 | 15.6 | 42.1 | -22.1 | schematic |
-| held_charge | >= -5 and <= 5 | % | -9.98 |  | -6.66 | -7.77 | -4.98 | configured |
+| load_mismatch | <= 0.5 (sigma) | % | 0.215 |  | 0.218 |  | 0.282 | configured |
+| headroom | >= 50 | mV | -64.7 | -27.1 | -11.9 | -49.8 | -115 | schematic |
+| template_peak | >= 300 | mV | 535 | 371 | 464 | 597 | 70.8 | schematic |
+| template_common_mode | <= 20 | mV | 15.4 | 6.82 | 18.4 | 36.6 | -16.6 | schematic |
+| held_charge | >= -5 and <= 5 | % | -17.2 |  | -8.56 | -16.5 | -12.2 | configured |
 | x_capacitance | <= 350 | fF | 289 | 293 | 295 | 287 | 55.2 | configured |
-| window_drift | >= -15 and <= 15 | mV | 154 | -47.6 | -39.5 | 369 | -354 | configured |
+| window_drift | >= -15 and <= 15 | mV | 174 | -2.79 | -1.43 | 389 | -374 | configured |
 | quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.523 | configured |
-| vcm_phase_margin | >= 45 | deg | 91.2 | 92.8 | 90.8 | 89.9 | 44.9 | configured |
-| pattern_walk | <= 3 | % | 0.744 | 1.25 | 8.29 | 2.16 | -5.29 | schematic |
-| startup_symbol | >= -2 and <= 2 | % | 0.931 | -0.584 | -5.08 | 2.45 | -3.08 | schematic |
-| offset_nominal | >= 80 | mV | 61.7 to 128 | 15.2 to 94.4 | 8.24 to 136 | 90 to 176 | -71.8 | schematic |
-| alignment_skew | <= 5 | ps | 1.77 | 1.41 | 1.17 | 1.43 | 3.23 | schematic |
-| template_peak_mismatch | >= 300 | mV |  | 273 to 410 |  |  | -26.9 | schematic |
-| template_lead_spread | <= 3 (sigma) | ps |  | 4.27 |  |  | -1.27 | schematic |
-| template_trail_spread | <= 3 (sigma) | ps |  | 5.61 |  |  | -2.61 | schematic |
-| template_width_spread | <= 3 (sigma) | ps |  | 7.07 |  |  | -4.07 | schematic |
+| vcm_phase_margin | >= 45 | deg | 91.4 | 94.1 | 91.2 | 90.1 | 45.1 | configured |
+| pattern_walk | <= 3 | % | 2.87 | 0.955 | 1.32 | 3.17 | -0.174 | schematic |
+| startup_symbol | >= -2 and <= 2 | % | 3.02 | 2.63 | 0.647 | 3 | -1.02 | schematic |
+| offset_nominal | >= 80 | mV | 96.7 to 134 | 72.7 to 98.6 | 83 to 145 | 117 to 174 | -7.28 | schematic |
+| alignment_skew | <= 5 | ps | 1.58 | 1.3 | 0.948 | 1.37 | 3.42 | schematic |
+| template_peak_mismatch | >= 300 | mV |  | 269 to 420 |  |  | -30.7 | schematic |
+| template_lead_spread | <= 3 (sigma) | ps |  | 4.26 |  |  | -1.26 | schematic |
+| template_trail_spread | <= 3 (sigma) | ps |  | 5.58 |  |  | -2.58 | schematic |
+| template_width_spread | <= 3 (sigma) | ps |  | 7.05 |  |  | -4.05 | schematic |
 
 The drawn cells are judged in configurations of kind analog, each with one row on a
 short bench of its own, on the extracted layout.
@@ -104,7 +104,7 @@ short bench of its own, on the extracted layout.
 | Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
 |---|---|---|---:|---:|---:|---:|---:|---|
 | conversion_gain | >= 1.3 | mS | 1.82 | 1.43 | 2.36 | 2.33 | 0.13 | layout |
-| held_output | >= 120 | mV | 210 | 152 | 181 | 217 | 31.6 | layout |
+| held_output | >= 120 | mV | 200 | 190 | 207 | 202 | 70 | layout |
 
 The layouts of the multiplier and integrator are shown below. They are drawn by
 `layout/multiplier.py` and `layout/integrator.py` from the kit's PCells (`make layout`),
@@ -172,25 +172,25 @@ The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset bench's figure covers all 20 samples, the
 template bench's figure at slow_hot covers its 20 mismatch samples, and the mismatch
-bench runs only at the two corners of its rows. The whole CI run took 37 minutes of
+bench runs only at the two corners of its rows. The whole CI run took 40 minutes of
 wall time on 8 cores. That is above the 30 minutes aimed at; the offset, startup and
 template samples take most of it.
 
 | bench | typical | slow_hot | slow_cold | fast_cold |
 |---|---:|---:|---:|---:|
-| cmfb | 1 | 1 | 1 | 1 |
-| core | 14 | 15 | 16 | 13 |
-| frontend | 1 | 2 | 1 | 2 |
-| headroom | 46 | 45 | 45 | 37 |
+| cmfb | 1 | 1 | 2 | 1 |
+| core | 20 | 18 | 19 | 18 |
+| frontend | 2 | 2 | 2 | 1 |
+| headroom | 47 | 43 | 52 | 41 |
 | hold | 0 | 0 | 0 | 0 |
-| mismatch | 5 | not run | 6 | not run |
+| mismatch | 6 | not run | 6 | not run |
 | noise | 1 | 1 | 1 | 1 |
-| offset | 1852 | 1955 | 1672 | 1951 |
-| pattern | 458 | 456 | 497 | 490 |
-| polarity | 33 | 38 | 37 | 41 |
+| offset | 1896 | 1966 | 1815 | 1850 |
+| pattern | 463 | 481 | 464 | 473 |
+| polarity | 37 | 45 | 41 | 48 |
 | stability | 0 | 0 | 0 | 0 |
-| startup | 878 | 784 | 797 | 927 |
-| template | 74 | 1674 | 77 | 78 |
+| startup | 920 | 815 | 822 | 1008 |
+| template | 105 | 1696 | 100 | 97 |
 
 ## 5 Open items
 
