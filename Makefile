@@ -11,7 +11,7 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: pattern bench crossings layout pex pictures pytest signoff test clean
+.PHONY: pattern bench crossings layout pex pictures model-test pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -55,6 +55,26 @@ pictures: layout
 	klayout -zz -r layout/picture.py
 
 # ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+
+MODEL_SOURCES := model/receiver_parameters.sv model/frontend.sv model/template.sv \
+                 model/multiplier.sv model/integrate_dump.sv model/output_stage.sv \
+                 model/receiver_model.sv model/symbol_driver.sv
+
+build/model/run_model: $(MODEL_SOURCES) model/run_model.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+build/model/receiver_model_tb: $(MODEL_SOURCES) model/receiver_model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model-test: build/model/receiver_model_tb build/model/run_model
+	vvp -n build/model/receiver_model_tb +params=tests/cases/model_typical.par
+	tests/model_harness.sh
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -67,7 +87,7 @@ signoff: layout pex
 	done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest model-test signoff
 
 clean:
 	rm -rf build

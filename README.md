@@ -116,7 +116,7 @@ and the pictures come from `make pictures`.
 
 ## 3 Use
 
-The project needs ngspice 45, KLayout with IHP's PCells, the IHP SG13G2 kit under
+The project needs ngspice 45, Icarus Verilog 12 or 13, KLayout with IHP's PCells, the IHP SG13G2 kit under
 `PDK_ROOT`, Python 3 with numpy, scipy, scikit-rf and pytest, and `signoff`, the
 sign-off command that judges every row of the specification, DRC, LVS and extraction.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
@@ -130,7 +130,8 @@ make pattern     # the 16-symbol pattern bench at typical, printing each symbol'
 make layout      # the drawn cells into build/gds/, and their LVS netlists into build/lvs/
 make pex         # their extraction, each device's fingers merged, into build/pex/
 make crossings   # the block benches at the corner crossings, into doc/crossings.rst
-make test        # the unit tests, then signoff run on every configuration in signoff/
+make model-test  # the behavioural model's testbench and its harness checks in Icarus
+make test        # the unit tests, the model's tests, then signoff run on every configuration
 ```
 
 `make bench BENCH=noise CORNER=slow_hot` runs any other bench at one corner.
@@ -192,7 +193,54 @@ template samples take most of it.
 | startup | 920 | 815 | 822 | 1008 |
 | template | 105 | 1696 | 100 | 97 |
 
-## 5 Open items
+## 5 Behavioural model
+
+The real-number SystemVerilog model in `model/` follows the top cell block by block
+and runs in Icarus Verilog (`iverilog -g2012`) on a fixed step of 1 ps. The frontend
+applies the gain G, second-order Butterworth high-pass and low-pass sections and the
+delay to the source EMF plus white noise. The template is
+A_t (1 - x^2) exp(-x^2/2) with x = (t - t_c - tau_t) / sigma_t after each rising clock
+edge at t_c. The multiplier gives i = g_c v_rf tanh(v_lo / V_st). The integrator adds
+i dt to the charge q while the window is high, clears it while dump is high and holds
+(1 + e_h) q / C_x. The output stage adds V_os and, when V_c is above zero, compresses
+to V_c tanh((v + V_os) / V_c).
+
+The parameters are read at run time from a text file, one `name value` pair a line in
+SI units, with `#` starting a comment. Every name below must be given once, and an
+unknown, missing, repeated or unreadable entry stops the run with an error.
+`tests/cases/model_typical.par` holds plausible typical values.
+
+| Name | Symbol | Block |
+|---|---|---|
+| frontend_gain | G | frontend, EMF to the differential RF port |
+| frontend_low_hz, frontend_high_hz | f_low, f_high | frontend band edges |
+| frontend_delay_s | tau_fe | frontend delay |
+| noise_density_v2hz, noise_seed | S_n | one-sided noise density at the EMF, 0 for none, and its seed |
+| template_peak_v, template_sigma_s, template_latency_s | A_t, sigma_t, tau_t | template |
+| multiplier_gm_s, multiplier_steer_v | g_c, V_st | multiplier |
+| integrator_c_f, integrator_held_error | C_x, e_h | integrator |
+| output_offset_v, output_compression_v | V_os, V_c | output stage, V_c = 0 leaves it linear |
+
+The harness `model/run_model.sv` plays a stimulus file of one symbol a line
+(`source_time_s sign window_centre_s clock_edge_s`, sign 1, -1 or 0) with the
+transistor benches' pulse (80 mV EMF peak, sigma 33 ps) and timing, and writes
+`symbol sign held_v` a line, the held output at 1 ns after each window centre.
+
+```
+make build/model/run_model
+vvp -n build/model/run_model +params=tests/cases/model_typical.par \
+    +stimulus=tests/cases/model_pattern.stim +out=build/model/pattern.txt +align
+```
+
+With `+align` the harness first tries every clock shift from -60 to +60 ps in 1 ps
+steps on the first symbol that carries a pulse, with noise off, and prints the shift of
+the largest output of that symbol's sign (`align_shift_s`). That run takes about 20 s.
+`make model-test` runs the testbench `model/receiver_model_tb.sv`, which checks the
+zero-input offset, sign, dump, window, scaling, offset and compression, the amplitude
+against the overlap integral and the noise against its density, and then
+`tests/model_harness.sh`, which checks the harness's output, alignment and errors.
+
+## 6 Open items
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part
 not built yet: the behavioural model, the datasheet and the model's circuit fault. The design failures met so far, with their
