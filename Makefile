@@ -11,7 +11,7 @@ PDK_ROOT     ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: pattern bench crossings layout pex pictures model-test pytest signoff test clean
+.PHONY: pattern bench crossings ber linearity layout pex pictures model-test pytest signoff test clean
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -26,6 +26,15 @@ bench:
 # block benches at the corner crossings, recorded in doc/crossings.rst
 crossings: pex
 	$(PYTHON) tools/crossings.py 4
+
+# 1 dB compression of the transistors at typical and slow_hot
+linearity: pex
+	$(PYTHON) tools/linearity.py doc/linearity.csv doc/compression.csv
+
+# bit error rate of the model at typical and slow_hot, into doc/ber.csv and doc/ber.png
+ber: pex
+	$(PYTHON) -c "import matplotlib" 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/ber.py doc/ber.csv doc/ber.png
 
 # ------------------------------------------------------------------------------
 # Layout

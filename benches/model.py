@@ -155,8 +155,10 @@ FIRST = 5.8e-9
 PORT_GAIN_RF = 0.75          # port over source difference, 150 ohm into the RF coupling
 PORT_GAIN_LO = 0.395         # quad gates over source difference, through the coupling cmim
 # (template scale, delay after the RF main lobe); the last symbol carries no RF
-SYMBOLS = ((1.0, 15e-12), (1.0, 35e-12), (1.0, 55e-12), (0.5, 15e-12), (0.5, 35e-12),
-           (0.5, 55e-12), (1.0, 35e-12))
+# The template delays bracket the charge's peak, which lies near 55 ps after the
+# port's main lobe at every corner.
+SYMBOLS = ((1.0, 35e-12), (1.0, 55e-12), (1.0, 75e-12), (0.5, 35e-12), (0.5, 55e-12),
+           (0.5, 75e-12), (1.0, 55e-12))
 
 
 def spice(corner, name, text):
@@ -273,8 +275,9 @@ def core(corner, values):
         runs.append((time - centre, port_rf, port_lo, q))
     steer, gm = model.fit_multiplier([(t0, r, l, q) for t0, r, l, q in runs],
                                      -bench.WINDOW_HALF, bench.WINDOW_HALF)
+    best = int(np.argmax(charges[0:3]))
     return {"multiplier_gm_s": gm, "multiplier_steer_v": steer, "integrator_c_f": capacitance,
-            "integrator_held_error": held[1] / (charges[1] / capacitance) - 1,
+            "integrator_held_error": held[best] / (charges[best] / capacitance) - 1,
             "output_offset_v": held[-1]}
 
 
@@ -294,10 +297,15 @@ def main():
     circuit = bench.outputs(bench.run(corner, "receiver", timing), timing)
     parameters = corner.folder / "model.par"
     stimulus = corner.folder / "stimulus.txt"
+    misfit = values.pop("frontend_misfit")
     quiet = dict(values, noise_density_v2hz=0.0)
     model.write_parameters(parameters, quiet)
-    model.write_stimulus(stimulus, timing)
-    behaviour = model.run_model(corner.folder, parameters, stimulus)
+    grid = np.arange(-4e-9, 4e-9, 1e-12)
+    shape = [values[name] for name in ("frontend_gain", "frontend_low_hz", "frontend_high_hz",
+                                       "frontend_delay_s")]
+    lag = grid[np.argmax(model.frontend_pulse(grid, 0.0, bench.SOURCE_PEAK, bench.SIGMA, *shape))]
+    model.write_stimulus(stimulus, timing, values["template_latency_s"] - lag)
+    behaviour, shift = model.run_model(corner.folder, parameters, stimulus)
 
     signs = np.array(SIGNS, dtype=float)
     circuit_amplitude = float(np.mean(signs * circuit))
@@ -311,6 +319,7 @@ def main():
                  frontend_gain=values["frontend_gain"], frontend_low_ghz=values["frontend_low_hz"] / 1e9,
                  frontend_high_ghz=values["frontend_high_hz"] / 1e9,
                  frontend_delay_ps=values["frontend_delay_s"] * 1e12,
+                 frontend_misfit_pct=misfit * 100,
                  noise_density_nv_rthz=np.sqrt(values["noise_density_v2hz"]) * 1e9,
                  template_peak_mv=values["template_peak_v"] * 1e3,
                  template_sigma_ps=values["template_sigma_s"] * 1e12,
@@ -319,7 +328,8 @@ def main():
                  multiplier_steer_mv=values["multiplier_steer_v"] * 1e3,
                  integrator_c_ff=values["integrator_c_f"] * 1e15,
                  integrator_held_error_pct=values["integrator_held_error"] * 100,
-                 output_offset_mv=values["output_offset_v"] * 1e3)
+                 output_offset_mv=values["output_offset_v"] * 1e3,
+                 model_shift_ps=shift * 1e12)
     print("# noise_density_nv_rthz is an estimate from .noise")
 
 

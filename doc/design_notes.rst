@@ -796,3 +796,62 @@ reads x's common mode after each window and trims the load current, would remove
 corner dependence, and a quad reference mirror at the replica's drain voltage the
 lo_bias spread. Each is a new bias scheme or loop and needs its review first; none is
 built yet.
+
+8 Behavioural model
+===================
+
+8.1 Front end as a band-pass of second order
+--------------------------------------------
+From the EMF to the RF port the circuit's gain is flat to about 0.5 GHz and then falls
+by about 5 dB an octave through the band, with a steeper fall above 12 GHz (bench
+``model``, ac sweep at typical). Second-order Butterworth sections fitted to that
+response missed it by 30 % of the pulse-weighted response, where one pole with a delay
+misses by 9 %, so the model's high-pass and low-pass sections are of first order. At
+fast_cold the single pole still misses by 26 %.
+
+8.2 Multiplier calibrated off its operating point
+-------------------------------------------------
+The first calibration of the multiplier and integrator used the stand-ins of the core
+bench, which put 245 mV of template and 338 mV of RF on the quad against the 510 mV and
+210 mV that the receiver gives them. The steering voltage fitted there overstated the
+conversion at the receiver's own levels by about 9 % at typical (its port waveforms
+correlated against the held output of the receiver run). The calibration deck now
+drives the RF port with the model's own front-end pulse and the quad gates with the
+model's own template, each through the source impedance of the block it stands for.
+
+8.3 Calibration deck on a fine PWL grid
+---------------------------------------
+With PWL points every 2 ps over the whole 60 ns run the calibration deck took 407 s at
+typical, because every point is a breakpoint. Points only within 0.6 ns of each
+symbol, every 4 ps, gave the same parameters within 0.1 % in 97 s.
+
+8.4 Model agreement
+-------------------
+The row ``model_agreement`` compares the model's mean signed held output over three
+aligned symbols with the transistors' (bench ``model``). Four versions were run at
+every corner, with the figures at typical, slow_hot, slow_cold and fast_cold.
+
+1. Template delays of 15, 35 and 55 ps after the port's main lobe in the calibration
+   deck, and the model's clock edges taken from the transistors' probe: 7.0, -1.0,
+   -4.6 and -12.4 %. At fast_cold the model's alignment search ended at -57 ps, near
+   the edge of its 60 ps reach. With the clock placed from the model's own latencies
+   the search ends within 15 ps of its centre at every corner and the amplitudes are
+   unchanged. The charge still rose from the first delay to the last, so the peak lay
+   beyond the three points.
+2. Delays of 55, 80 and 105 ps: 13.1 % at typical and -2.7 % at fast_cold (the other
+   corners not run). The charge now fell from the first delay on, and the held error
+   was read at 80 ps, off the peak, where it is 2 to 3 % smaller.
+3. Delays of 35, 55 and 75 ps, which bracket the peak at every corner, with the held
+   error read at the delay of the largest charge: 10.5, 5.3, 3.6 and -7.7 %. This is
+   the version kept.
+4. As 3, with the front end fitted to its transient response to one source pulse
+   instead of its ac response: 4.2, -6.5, -4.1 and -13.5 %. The pulse fit takes the
+   model's RF pulse within 1 % of the circuit's rms at typical, but at fast_cold the
+   single pole misses the pulse by 35 % of its rms (note 8.1). Not kept.
+
+On the receiver's own port waveforms the multiplier and integrator of version 3 give
+3.5 % more than the transistors at typical, -6 % at fast_cold and 4.6 % at slow_hot, so
+about half of each error is in the calibration and half in the front end. A
+second-order low-pass with its Q as a parameter, which can hold the in-band slope and
+the fall above 12 GHz together, is the next step. The row stays open at typical with
+10.5 %.

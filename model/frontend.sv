@@ -13,17 +13,16 @@ module frontend (
   // 16 ns of delay at most
   localparam int  LINE  = 16384;
   localparam real PI    = 3.141592653589793;
-  localparam real SQRT2 = 1.4142135623730951;
-
+  
   real line [LINE];
   int  head = 0;
   int  seed = 0;
   int  seeded_from = 0;
 
-  real high_k, high_norm, high_b0, high_b1, high_b2, high_a1, high_a2;
-  real low_k,  low_norm,  low_b0,  low_b1,  low_b2,  low_a1,  low_a2;
-  real high_first = 0.0, high_second = 0.0;
-  real low_first  = 0.0, low_second  = 0.0;
+  real high_k, high_b0, high_b1, high_a1;
+  real low_k,  low_b0,  low_b1,  low_a1;
+  real high_input = 0.0, high_output = 0.0;
+  real low_input  = 0.0, low_output  = 0.0;
 
   real sigma, delay, fraction;
   int  whole;
@@ -32,22 +31,18 @@ module frontend (
   // Coefficients
   // ---------------------------------------------------------------------------
 
-  // second-order Butterworth sections, bilinear transform prewarped to each corner
-  assign high_k    = $tan(PI * frontend_low_hz * STEP);
-  assign high_norm = 1.0 / (1.0 + SQRT2 * high_k + high_k * high_k);
-  assign high_b0   = high_norm;
-  assign high_b1   = -2.0 * high_norm;
-  assign high_b2   = high_norm;
-  assign high_a1   = 2.0 * (high_k * high_k - 1.0) * high_norm;
-  assign high_a2   = (1.0 - SQRT2 * high_k + high_k * high_k) * high_norm;
+  // first-order sections, bilinear transform prewarped to each corner. From the
+  // EMF to the RF port the circuit falls by about 5 dB an octave across the
+  // band, which one pole follows and a second-order section does not.
+  assign high_k  = $tan(PI * frontend_low_hz * STEP);
+  assign high_b0 = 1.0 / (1.0 + high_k);
+  assign high_b1 = -high_b0;
+  assign high_a1 = (high_k - 1.0) / (high_k + 1.0);
 
-  assign low_k     = $tan(PI * frontend_high_hz * STEP);
-  assign low_norm  = 1.0 / (1.0 + SQRT2 * low_k + low_k * low_k);
-  assign low_b0    = low_k * low_k * low_norm;
-  assign low_b1    = 2.0 * low_k * low_k * low_norm;
-  assign low_b2    = low_k * low_k * low_norm;
-  assign low_a1    = 2.0 * (low_k * low_k - 1.0) * low_norm;
-  assign low_a2    = (1.0 - SQRT2 * low_k + low_k * low_k) * low_norm;
+  assign low_k   = $tan(PI * frontend_high_hz * STEP);
+  assign low_b0  = low_k / (1.0 + low_k);
+  assign low_b1  = low_b0;
+  assign low_a1  = (low_k - 1.0) / (low_k + 1.0);
 
   // noise per step, delay in steps
   assign sigma     = $sqrt(noise_density_v2hz / (2.0 * STEP));
@@ -75,12 +70,12 @@ module frontend (
       x = x + sigma * $dist_normal(seed, 0, 1000000) * 1.0e-6;
 
     // band
-    high        = high_b0 * x + high_first;
-    high_first  = high_b1 * x - high_a1 * high + high_second;
-    high_second = high_b2 * x - high_a2 * high;
-    low         = low_b0 * high + low_first;
-    low_first   = low_b1 * high - low_a1 * low + low_second;
-    low_second  = low_b2 * high - low_a2 * low;
+    high        = high_b0 * x + high_b1 * high_input - high_a1 * high_output;
+    high_input  = x;
+    high_output = high;
+    low         = low_b0 * high + low_b1 * low_input - low_a1 * low_output;
+    low_input   = high;
+    low_output  = low;
 
     // delay, interpolated between steps
     if (whole > LINE - 2) $fatal(1, "frontend_delay_s beyond the delay line of %0d steps", LINE);

@@ -71,21 +71,22 @@ module receiver_model_tb;
   // shift after the pulse's delayed centre, as the integral over f of
   // 2 Re(H E L exp(j 2 pi f shift)). E and L are the pulses' spectra, each
   // A sigma^3 (2 pi f)^2 sqrt(2 pi) exp(-2 pi^2 sigma^2 f^2), and H is the
-  // analogue Butterworth high-pass times low-pass.
+  // analogue first-order high-pass times low-pass.
   function automatic real overlap(input real peak, input real sigma, input real shift);
     localparam real PI = 3.141592653589793;
     localparam real DF = 10.0e6;
-    real f, w, wl, wh, p, q, re, im, spectra, sum;
+    real f, w, wl, wh, p, q, d, re, im, spectra, sum;
     wl  = 2.0 * PI * frontend_low_hz;
     wh  = 2.0 * PI * frontend_high_hz;
     sum = 0.0;
     for (int n = 0; n < 6000; n++) begin
       f  = (n + 0.5) * DF;
       w  = 2.0 * PI * f;
-      p  = (wl * wl - w * w) * (wh * wh - w * w) - 2.0 * wl * wh * w * w;
-      q  = $sqrt(2.0) * w * (wl * (wh * wh - w * w) + wh * (wl * wl - w * w));
-      re = -w * w * wh * wh * p / (p * p + q * q);
-      im =  w * w * wh * wh * q / (p * p + q * q);
+      p  = wl * wh - w * w;
+      q  = w * (wl + wh);
+      d  = p * p + q * q;
+      re = w * w * wh * (wl + wh) / d;
+      im = w * wh * p / d;
       spectra = peak * sigma ** 3 * w * w * $sqrt(2.0 * PI) * $exp(-2.0 * (PI * sigma * f) ** 2)
                 * template_peak_v * template_sigma_s ** 3 * w * w * $sqrt(2.0 * PI)
                 * $exp(-2.0 * (PI * template_sigma_s * f) ** 2);
@@ -159,26 +160,28 @@ module receiver_model_tb;
 
     // scaling
     // Gain, transconductance and held error enter as factors and C_x as a
-    // divisor, so the ratios are exact but for rounding.
+    // divisor, so the ratios are exact but for rounding. Runs of one symbol
+    // repeat to about 1e-9 of their output, which sets the tolerances below.
+    single(1, base);
     frontend_gain = 2.0 * frontend_gain;
     single(1, scaled);
-    check("frontend_gain doubled (ratio)", scaled / base, 2.0, 1.0e-9);
+    check("frontend_gain doubled (ratio)", scaled / base, 2.0, 1.0e-7);
     frontend_gain = 0.5 * frontend_gain;
 
     multiplier_gm_s = 3.0 * multiplier_gm_s;
     single(1, scaled);
-    check("multiplier_gm_s tripled (ratio)", scaled / base, 3.0, 1.0e-9);
+    check("multiplier_gm_s tripled (ratio)", scaled / base, 3.0, 1.0e-7);
     multiplier_gm_s = multiplier_gm_s / 3.0;
 
     integrator_c_f = 2.0 * integrator_c_f;
     single(1, scaled);
-    check("integrator_c_f doubled (ratio)", scaled / base, 0.5, 1.0e-9);
+    check("integrator_c_f doubled (ratio)", scaled / base, 0.5, 1.0e-7);
     integrator_c_f = 0.5 * integrator_c_f;
 
     saved                 = integrator_held_error;
     integrator_held_error = 0.1;
     single(1, scaled);
-    check("integrator_held_error 0.1 (ratio)", scaled / base, 1.1 / (1.0 + saved), 1.0e-9);
+    check("integrator_held_error 0.1 (ratio)", scaled / base, 1.1 / (1.0 + saved), 1.0e-7);
     integrator_held_error = saved;
 
     // offset and compression
@@ -187,7 +190,7 @@ module receiver_model_tb;
     driver.clear();
     symbol(0, 1, PERIOD);
     play();
-    check("output_offset_v raised 25 mV (V)", driver.held[0] - (base + saved), 25.0e-3, 1.0e-12);
+    check("output_offset_v raised 25 mV (V)", driver.held[0] - (base + saved), 25.0e-3, 1.0e-9);
     output_offset_v = saved;
 
     output_compression_v = 0.1;
@@ -195,7 +198,7 @@ module receiver_model_tb;
     symbol(0, 1, PERIOD);
     play();
     expected = 0.1 * $tanh((base + output_offset_v) / 0.1);
-    check("output_compression_v 0.1 V (V)", driver.held[0], expected, 1.0e-12);
+    check("output_compression_v 0.1 V (V)", driver.held[0], expected, 1.0e-9);
     output_compression_v = 0.0;
 
     // window

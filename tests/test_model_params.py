@@ -132,6 +132,40 @@ def test_multiplier_fit_rejects_charges_in_the_wrong_order():
 
 
 # ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def test_compression_point_of_a_tanh():
+    amplitudes = np.geomspace(0.01, 10, 61)
+    outputs = 0.2 * np.tanh(amplitudes / 0.2)
+    source, held = model.compression_point(amplitudes, outputs)
+    # tanh(u) / u is 1 dB down at u = 0.6125
+    assert source == pytest.approx(0.2 * 0.6125, rel=0.01)
+    assert held == pytest.approx(0.2 * math.tanh(0.6125), rel=0.01)
+
+
+def test_output_compression_round_trip():
+    # the model's output stage fed with the linear output at its own 1 dB point
+    vc = model.output_compression(0.174)
+    u = 0.6125
+    assert vc * math.tanh(u) == pytest.approx(0.174, rel=1e-3)
+    assert 20 * math.log10(math.tanh(u) / u) == pytest.approx(-1.0, abs=0.01)
+    assert model.output_compression(0.174, drop_db=3.0) < vc
+    with pytest.raises(MeasureError):
+        model.output_compression(0.0)
+
+
+def test_compression_point_needs_a_drop_and_rising_inputs():
+    amplitudes = np.array([0.02, 0.04, 0.08, 0.16])
+    with pytest.raises(MeasureError):
+        model.compression_point(amplitudes, 3 * amplitudes)
+    with pytest.raises(MeasureError):
+        model.compression_point(amplitudes[::-1], 3 * amplitudes)
+    with pytest.raises(MeasureError):
+        model.compression_point(amplitudes, np.array([0.1, 0.2, -0.1, 0.3]))
+
+
+# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 

@@ -99,12 +99,12 @@ def _logic(name, node, times, values, ramp):
             f"R{name:<7} {name}_src {node} 100\n")
 
 
-def _sources(timing, vdd, receiver_file, ramp=0.0):
+def _sources(timing, vdd, receiver_file, ramp=0.0, amplitude=SOURCE_PEAK):
     period = stimulus.SYMBOL_NS * 1e-9
     level = 1.0 if ramp else vdd
     centres = [timing.centre(k) for k in range(timing.count)]
     rf_t, rf_v = stimulus.pulse_train([timing.source(k) for k in range(timing.count)],
-                                      timing.signs, SOURCE_PEAK, SIGMA)
+                                      timing.signs, amplitude, SIGMA)
     clock_rises = [timing.source(k) + shift for k, shift in enumerate(timing.clock_shift)]
     clock_t, clock_v = stimulus.edges(clock_rises, [t + period / 2 for t in clock_rises],
                                       level, CLOCK_EDGE)
@@ -146,7 +146,8 @@ Cw_outn  out_n 0 20f
 """
 
 
-def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=(), ramp=0.0):
+def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=(), ramp=0.0,
+        amplitude=SOURCE_PEAK):
     """One transient of the whole receiver; returns the raw plot."""
     receiver_file = receiver_file or ROOT / "circuits" / "receiver.sp"
     vectors = " ".join(("time", "v(out_p)", "v(out_n)", "v(xrx.rf_p)", "v(xrx.rf_n)", "v(xrx.lo_p)",
@@ -159,7 +160,7 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extr
     deck.write_text(f"""* receiver {name} at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-{_sources(timing, corner.vdd, receiver_file, ramp)}
+{_sources(timing, corner.vdd, receiver_file, ramp, amplitude)}
 .control
 save {vectors}
 tran {step} {timing.stop():.6e} 0 {max_step}

@@ -13,8 +13,8 @@ from .errors import MeasureError
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ("frontend", "template", "multiplier", "integrate_dump", "output_stage",
-           "receiver_model", "run_model")
+SOURCES = ("receiver_parameters", "frontend", "template", "multiplier", "integrate_dump",
+           "output_stage", "receiver_model", "symbol_driver", "run_model")
 NAMES = ("frontend_gain", "frontend_low_hz", "frontend_high_hz", "frontend_delay_s",
          "noise_density_v2hz", "noise_seed", "template_peak_v", "template_sigma_s",
          "template_latency_s", "multiplier_gm_s", "multiplier_steer_v", "integrator_c_f",
@@ -203,6 +203,42 @@ def fit_multiplier(runs, start, stop):
     return steer, q1 / correlation(t1, rf1, lo1, steer, start, stop)
 
 
+def compression_point(amplitudes, outputs, drop_db=1.0):
+    """Input and output where the gain has fallen drop_db below the smallest input's,
+    interpolated on logarithmic axes between the two points about the crossing."""
+    amplitudes, outputs = _finite(amplitudes, outputs)
+    if np.any(np.diff(amplitudes) <= 0) or np.any(amplitudes <= 0) or np.any(outputs <= 0):
+        raise MeasureError("amplitudes must rise and every output must be positive")
+    drop = 20 * np.log10((outputs / amplitudes) / (outputs[0] / amplitudes[0]))
+    below = np.flatnonzero(drop <= -drop_db)
+    if not len(below):
+        raise MeasureError(f"gain falls only {-drop.min():.2f} dB up to the largest input")
+    k = below[0]
+    fraction = (-drop_db - drop[k - 1]) / (drop[k] - drop[k - 1])
+    log_in = np.log(amplitudes[k - 1]) + fraction * np.log(amplitudes[k] / amplitudes[k - 1])
+    log_out = np.log(outputs[k - 1]) + fraction * np.log(outputs[k] / outputs[k - 1])
+    return float(np.exp(log_in)), float(np.exp(log_out))
+
+
+def output_compression(output, drop_db=1.0):
+    """V_c of the output stage V_c tanh(v / V_c) that is drop_db compressed at this output.
+
+    tanh(u) / u falls drop_db below one at a u found by bisection, where the output is
+    V_c tanh(u).
+    """
+    if not output > 0:
+        raise MeasureError(f"compression output {output} is not positive")
+    target = 10 ** (-drop_db / 20)
+    low, high = 1e-6, 5.0
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if math.tanh(middle) / middle > target:
+            low = middle
+        else:
+            high = middle
+    return output / math.tanh(0.5 * (low + high))
+
+
 # ------------------------------------------------------------------------------
 # Model runs
 # ------------------------------------------------------------------------------
@@ -218,19 +254,23 @@ def write_parameters(path, values):
     Path(path).write_text("".join(f"{name:<24} {values[name]:.9g}\n" for name in NAMES))
 
 
-def write_stimulus(path, timing):
+def write_stimulus(path, timing, clock_lead):
+    """Symbols of a transistor run for the model, each clock edge clock_lead before the
+    source pulse, so that the model's own template meets its own RF pulse within the
+    harness's alignment search."""
     rows = [f"{timing.source(k):.9e} {sign:d} {timing.centre(k):.9e} "
-            f"{timing.source(k) + timing.clock_shift[k]:.9e}\n"
+            f"{timing.source(k) - clock_lead:.9e}\n"
             for k, sign in enumerate(timing.signs)]
     Path(path).write_text("".join(rows))
 
 
 def run_model(folder, parameters, stimulus, align=True):
-    """Compile and run the model harness; returns the held output of each symbol."""
+    """Compile and run the model harness; returns the held output of each symbol and
+    the template shift that the aligned run chose."""
     folder = Path(folder)
     binary = folder / "model.vvp"
     sources = [str(ROOT / "model" / f"{name}.sv") for name in SOURCES]
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "run_model", "-o", str(binary), *sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
@@ -242,6 +282,12 @@ def run_model(folder, parameters, stimulus, align=True):
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not out.exists():
         raise MeasureError(f"model run failed (exit {done.returncode}); see {folder / 'model.log'}")
+    shift = None
+    for line in done.stdout.splitlines():
+        if line.startswith("align_shift_s ="):
+            shift = float(line.split("=")[1])
+    if align and shift is None:
+        raise MeasureError("aligned model run printed no align_shift_s")
     held = []
     for line in out.read_text().splitlines():
         fields = line.split()
@@ -250,4 +296,4 @@ def run_model(folder, parameters, stimulus, align=True):
         held.append(float(fields[2]))
     if not held or not np.all(np.isfinite(held)):
         raise MeasureError("model gave no output or a NaN")
-    return np.array(held)
+    return np.array(held), shift

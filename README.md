@@ -131,6 +131,8 @@ make layout      # the drawn cells into build/gds/, and their LVS netlists into 
 make pex         # their extraction, each device's fingers merged, into build/pex/
 make crossings   # the block benches at the corner crossings, into doc/crossings.rst
 make model-test  # the behavioural model's testbench and its harness checks in Icarus
+make linearity   # 1 dB compression of the transistors, into doc/linearity.csv and doc/compression.csv
+make ber         # the model's bit error rate against input Eb/N0, into doc/ber.csv and doc/ber.png
 make test        # the unit tests, the model's tests, then signoff run on every configuration
 ```
 
@@ -160,6 +162,7 @@ The benches, what they run and the figures they print are listed below.
 | offset | whole receiver, per mismatch sample: probe, one positive and one negative symbol, one without signal, one positive | offset_ratio, nominal_mv, read at the comparator strobe |
 | cmfb | loop gains of the CMFB replica loop and of the vcm buffer | phase_margin_deg, vcm_phase_margin_deg |
 | startup | 1 us supply ramp with iref following and the clocks running, then one received symbol | settle_ns, symbol_error_pct against the same symbol from the operating point |
+| model | front-end ac and .noise, template, core calibration, then three aligned symbols on the transistors and on the model | amplitude_error_pct, both amplitudes and every model parameter |
 | mismatch | DC mismatch of one quad pair and of the loads | quad_mismatch_pct, load_mismatch_pct |
 | hold | multiplier in hold with x at its lowest level | quad_hold_pct |
 | headroom | multiplier and integrator driven by the template generator | VDS minus VDSAT of every stacked device at idle and at the template peak |
@@ -197,8 +200,10 @@ template samples take most of it.
 
 The real-number SystemVerilog model in `model/` follows the top cell block by block
 and runs in Icarus Verilog (`iverilog -g2012`) on a fixed step of 1 ps. The frontend
-applies the gain G, second-order Butterworth high-pass and low-pass sections and the
-delay to the source EMF plus white noise. The template is
+applies the gain G, first-order high-pass and low-pass sections and the delay to the
+source EMF plus white noise. From the EMF to the RF port the circuit falls by about
+5 dB an octave across the band, which a single pole follows within about 9 % of the
+pulse-weighted response, where a second-order section misses by 30 %. The template is
 A_t (1 - x^2) exp(-x^2/2) with x = (t - t_c - tau_t) / sigma_t after each rising clock
 edge at t_c. The multiplier gives i = g_c v_rf tanh(v_lo / V_st). The integrator adds
 i dt to the charge q while the window is high, clears it while dump is high and holds
@@ -235,6 +240,23 @@ vvp -n build/model/run_model +params=tests/cases/model_typical.par \
 With `+align` the harness first tries every clock shift from -60 to +60 ps in 1 ps
 steps on the first symbol that carries a pulse, with noise off, and prints the shift of
 the largest output of that symbol's sign (`align_shift_s`). That run takes about 20 s.
+The bench `model` of `signoff/receiver.toml` takes the parameters from block runs at
+each corner, through the same netlists as every other bench: an ac sweep and `.noise`
+of the front end loaded by the core in hold (gain, the lower band edge, a
+least-squares fit of one pole and a delay over 1.5 to 14 GHz weighted by the pulse's
+spectrum, and the input noise density averaged over the band), the template generator
+loaded by the quad (peak, sigma from the main lobe's zero crossings, latency from the
+clock edge), and the drawn multiplier and integrator between stand-ins that carry the
+model's own RF pulse and template at three delays and two template scales (g_c and V_st
+from the largest charge at each scale, C_x in hold, e_h and the no-signal offset). It
+then runs the transistor receiver on three aligned symbols and the model on the same
+symbols, and prints both integrated amplitudes, `amplitude_error_pct` and every
+parameter. The noise density is an estimate from `.noise`, and the model runs noise-free
+for the comparison. `make linearity` finds the source amplitude of 1 dB compression of
+the transistors' integrated output at typical and slow_hot (bench `linearity` of
+`records/receiver.toml`), from which the model's V_c follows, and `make ber` runs the
+model at those corners over six input Eb/N0 values with that V_c.
+
 `make model-test` runs the testbench `model/receiver_model_tb.sv`, which checks the
 zero-input offset, sign, dump, window, scaling, offset and compression, the amplitude
 against the overlap integral and the noise against its density, and then
@@ -243,7 +265,7 @@ against the overlap integral and the noise against its density, and then
 ## 6 Open items
 
 `signoff/pending` lists every row not met, with its figure and reason, and every part
-not built yet: the behavioural model, the datasheet and the model's circuit fault. The design failures met so far, with their
+not built yet, which is now the datasheet. The design failures met so far, with their
 causes and fixes, are in `doc/design_notes.rst`, the design reviews' findings with the
 bench that covers each are in `doc/design_review.rst`, and the crossings of the corners
 are recorded in `doc/crossings.rst`.
