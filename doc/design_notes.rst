@@ -828,8 +828,9 @@ symbol, every 4 ps, gave the same parameters within 0.1 % in 97 s.
 8.4 Model agreement
 -------------------
 The row ``model_agreement`` compares the model's mean signed held output over three
-aligned symbols with the transistors' (bench ``model``). Four versions were run at
-every corner, with the figures at typical, slow_hot, slow_cold and fast_cold.
+aligned symbols with the transistors' (bench ``model``). Four versions were run with
+``signoff sim`` while the bench was built, with the figures at typical, slow_hot,
+slow_cold and fast_cold. Version 3 is the one committed (bfc3417).
 
 1. Template delays of 15, 35 and 55 ps after the port's main lobe in the calibration
    deck, and the model's clock edges taken from the transistors' probe: 7.0, -1.0,
@@ -855,3 +856,21 @@ about half of each error is in the calibration and half in the front end. A
 second-order low-pass with its Q as a parameter, which can hold the in-band slope and
 the fall above 12 GHz together, is the next step. The row stays open at typical with
 10.5 %.
+
+8.5 Compression close to the nominal input
+------------------------------------------
+The transistors' integrated output is 1 dB compressed at 130 mV of source EMF peak at
+typical and 111 mV at slow_hot, only 1.6 and 1.4 times the nominal 80 mV, and it peaks
+at 246 mV and 150 mV for a 320 mV and 160 mV source, falling beyond them
+(``make linearity``, doc/linearity.csv). The model's output stage takes the same 1 dB
+point (V_c of 0.319 V and 0.209 V, doc/compression.csv) for its records. Where in the
+chain the compression starts has not been traced yet.
+
+8.6 Bit error rate
+------------------
+With the receiver's own noise from ``.noise`` and the antenna's noise swept, the model
+gives a bit error rate of 4.5e-3 at typical and 3.0e-3 at slow_hot for an input Eb/N0
+of 9 dB, and no error in 2000 symbols at 12 dB (``make ber``, doc/ber.csv). An ideal
+matched filter would give 3.4e-5 at 9 dB, so the correlator with its template and
+window costs about 3.5 dB. These figures are estimates from ``.noise``, because the
+devices are silent in a transient.

@@ -39,18 +39,19 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit ee58bf0 on
+Every figure below was made by `.ci/run` on a clean clone of commit bfc3417 on
 2026-12-21. In every bench of the receiver the multiplier and integrator are simulated from
 their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
 marks a row `schematic` where any block of its bench comes from a schematic, and
 `configured` where every block comes from the extraction. The drawn cells' own rows are
-judged on Magic's extraction of each cell, marked `layout`.
+judged on Magic's extraction of each cell, marked `layout`. The row model_agreement
+compares the behavioural model with the transistors at each corner.
 The margin is the distance of the worst figure from the nearest limit, negative where
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
 That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF OPEN`
-for the receiver, with every failure on the pending list. The later commits change only
-the pending list, whose figures for startup_symbol and the template rows were then
-brought to that run's, and the documents. The tables are written by
+for the receiver, with every failure on the pending list, and both planted faults of the
+receiver caught. The later commits change only the documents, the bit error rate
+record and the pending list's entry for it. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
@@ -72,7 +73,7 @@ The locked rows of the specification are listed below.
 | power | <= 24 | mW | 23.1 |  |  |  | 0.889 | schematic |
 | cmfb_phase_margin | >= 45 | deg | 56.4 | 59.1 | 60.6 | 56.3 | 11.3 | configured |
 | startup | <= 1000 | ns | 68.7 | 77.8 | 151 | 59.6 | 849 | schematic |
-| model_agreement | >= -10 and <= 10 | % |  |  |  |  |  | none |
+| model_agreement | >= -10 and <= 10 | % | 10.5 | 5.26 | 3.56 | -7.7 | -0.496 | schematic |
 
 The rows below are the project's own, one for each bound that a design review put on a
 block.
@@ -176,25 +177,26 @@ The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset bench's figure covers all 20 samples, the
 template bench's figure at slow_hot covers its 20 mismatch samples, and the mismatch
-bench runs only at the two corners of its rows. The whole CI run took 40 minutes of
-wall time on 8 cores. That is above the 30 minutes aimed at; the offset, startup and
+bench runs only at the two corners of its rows. The whole CI run took 51 minutes of
+wall time on 8 cores, the first ten of them beside `make ber`. That is above the 30 minutes aimed at; the offset, startup and
 template samples take most of it.
 
 | bench | typical | slow_hot | slow_cold | fast_cold |
 |---|---:|---:|---:|---:|
-| cmfb | 1 | 1 | 2 | 1 |
-| core | 20 | 18 | 19 | 18 |
-| frontend | 2 | 2 | 2 | 1 |
-| headroom | 47 | 43 | 52 | 41 |
+| cmfb | 1 | 1 | 1 | 1 |
+| core | 18 | 19 | 21 | 20 |
+| frontend | 2 | 3 | 1 | 3 |
+| headroom | 60 | 59 | 58 | 63 |
 | hold | 0 | 0 | 0 | 0 |
-| mismatch | 6 | not run | 6 | not run |
-| noise | 1 | 1 | 1 | 1 |
-| offset | 1896 | 1966 | 1815 | 1850 |
-| pattern | 463 | 481 | 464 | 473 |
-| polarity | 37 | 45 | 41 | 48 |
+| mismatch | 9 | not run | 10 | not run |
+| model | 224 | 232 | 237 | 244 |
+| noise | 1 | 3 | 1 | 2 |
+| offset | 2297 | 2134 | 2135 | 1958 |
+| pattern | 576 | 579 | 581 | 603 |
+| polarity | 53 | 54 | 53 | 57 |
 | stability | 0 | 0 | 0 | 0 |
-| startup | 920 | 815 | 822 | 1008 |
-| template | 105 | 1696 | 100 | 97 |
+| startup | 1252 | 1090 | 1101 | 1382 |
+| template | 108 | 2485 | 112 | 111 |
 
 ## 5 Behavioural model
 
@@ -256,6 +258,14 @@ for the comparison. `make linearity` finds the source amplitude of 1 dB compress
 the transistors' integrated output at typical and slow_hot (bench `linearity` of
 `records/receiver.toml`), from which the model's V_c follows, and `make ber` runs the
 model at those corners over six input Eb/N0 values with that V_c.
+
+The records of `make linearity` and `make ber` are committed with their generators.
+The integrated output is 1 dB compressed at 130 mV of source EMF peak at typical and
+111 mV at slow_hot (doc/linearity.csv, doc/compression.csv). The bit error rate of the
+model, an estimate from `.noise`, is shown below (doc/ber.csv); a triangle marks a point
+with no error in 2000 symbols, drawn at 1/2000.
+
+![Bit error rate of the model against input Eb/N0](doc/ber.png)
 
 `make model-test` runs the testbench `model/receiver_model_tb.sv`, which checks the
 zero-input offset, sign, dump, window, scaling, offset and compression, the amplitude
