@@ -154,9 +154,8 @@ rusage time
 FIRST = 5.8e-9
 PORT_GAIN_RF = 0.75          # port over source difference, 150 ohm into the RF coupling
 PORT_GAIN_LO = 0.395         # quad gates over source difference, through the coupling cmim
-# (template scale, delay after the RF main lobe); the last symbol carries no RF
-# The template delays bracket the charge's peak, which lies near 55 ps after the
-# port's main lobe at every corner.
+# (template scale, delay after the RF main lobe); the last symbol carries no RF. The
+# delays bracket the charge's peak, near 55 ps after the port's main lobe at every corner.
 SYMBOLS = ((1.0, 35e-12), (1.0, 55e-12), (1.0, 75e-12), (0.5, 35e-12), (0.5, 55e-12),
            (0.5, 75e-12), (1.0, 55e-12))
 
@@ -231,8 +230,8 @@ def core(corner, values):
     for centre, (scale, delay) in zip(centres, SYMBOLS):
         if centre != centres[-1]:
             rf += np.interp(t - centre, grid - lag, one, left=0.0, right=0.0)
-        x = (t - centre - delay) / values["template_sigma_s"]
-        lo += scale * values["template_peak_v"] * (1 - x * x) * np.exp(-0.5 * x * x)
+        lo += scale * values["template_peak_v"] * stimulus.gaussian_second_derivative(
+            t - centre - delay, values["template_sigma_s"])
     rf_half = rf / (2 * PORT_GAIN_RF)
     lo_half = lo / (2 * PORT_GAIN_LO)
     window = stimulus.edges([c - bench.WINDOW_HALF for c in centres],

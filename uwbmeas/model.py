@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import stimulus
 from .errors import MeasureError
 
 _trapezoid = getattr(np, "trapezoid", None) or np.trapz
@@ -104,8 +105,7 @@ def frontend_pulse(t, centre, amplitude, sigma, gain, low, high, delay):
     """The model front end's response to one source pulse, by FFT on a uniform grid t."""
     t = np.asarray(t, dtype=float)
     step = t[1] - t[0]
-    x = (t - centre) / sigma
-    source = amplitude * (1 - x * x) * np.exp(-0.5 * x * x)
+    source = amplitude * stimulus.gaussian_second_derivative(t - centre, sigma)
     f = np.fft.rfftfreq(len(t), step)
     s = 1j * f
     response = gain * np.exp(-2j * math.pi * f * delay) * (s / low) / (1 + s / low) / (1 + s / high)
