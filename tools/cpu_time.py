@@ -7,8 +7,9 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from results_table import corners_of
+
 PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
-CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
 
 
 def collect(spec):
@@ -24,14 +25,15 @@ def collect(spec):
 
 def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/receiver/spec")
+    corners = corners_of(sys.argv[2] if len(sys.argv) > 2 else "signoff/receiver.toml")
     seconds = collect(spec)
     if not seconds:
         sys.exit(f"no analysis times under {spec}")
-    print("| bench | " + " | ".join(CORNERS) + " |")
-    print("|---|" + "---:|" * len(CORNERS))
+    print("| bench | " + " | ".join(corners) + " |")
+    print("|---|" + "---:|" * len(corners))
     for bench in sorted({bench for bench, _ in seconds}):
         cells = [f"{seconds[bench, corner]:.0f}" if (bench, corner) in seconds else "not run"
-                 for corner in CORNERS]
+                 for corner in corners]
         print(f"| {bench} | " + " | ".join(cells) + " |")
 
 

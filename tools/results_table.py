@@ -9,17 +9,24 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CORNERS = ("typical", "slow_hot", "slow_cold", "fast_cold")
+
+
+def entries_of(config, key):
+    """Every [[key]] entry of a configuration and of the files it includes, in order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    entries = []
+    included = data.get("include")
+    for name in ([included] if isinstance(included, str) else included or []):
+        entries += entries_of(name, key)
+    return entries + data.get(key, [])
 
 
 def rows_of(config):
-    """Every [[spec]] row of a configuration and of the files it includes, in order."""
-    data = tomllib.loads((ROOT / config).read_text())
-    rows = []
-    included = data.get("include")
-    for name in ([included] if isinstance(included, str) else included or []):
-        rows += rows_of(name)
-    return rows + data.get("spec", [])
+    return entries_of(config, "spec")
+
+
+def corners_of(config):
+    return tuple(corner["name"] for corner in entries_of(config, "corner"))
 
 
 def limit(row):
@@ -37,6 +44,7 @@ def margin(row, values):
 
 def main():
     config, folder = sys.argv[1], Path(sys.argv[2])
+    corners = corners_of(config)
     found = defaultdict(list)
     netlists = defaultdict(set)
     with open(folder / "spec" / "values.csv") as handle:
@@ -44,12 +52,12 @@ def main():
             corner = record["where"].replace(",", " ").split()[0]
             found[record["row"], corner].append(float(record["value"]))
             netlists[record["row"]].add(record["netlist"])
-    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Margin | Netlist |")
-    print("|---|---|---|" + "---:|" * len(CORNERS) + "---:|---|")
+    print("| Row | Limit | Unit | " + " | ".join(corners) + " | Margin | Netlist |")
+    print("|---|---|---|" + "---:|" * len(corners) + "---:|---|")
     for row in rows_of(config):
         name = row["name"]
         cells, every = [], []
-        for corner in CORNERS:
+        for corner in corners:
             values = found.get((name, corner), [])
             every += values
             if not values:
