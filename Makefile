@@ -17,10 +17,11 @@ export KLAYOUT_PATH
 # Design runs
 # ------------------------------------------------------------------------------
 
-pattern:
+# Every bench of the receiver simulates the drawn core from its extraction.
+pattern: pex
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
-bench:
+bench: pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # block benches at the corner crossings, recorded in doc/crossings.rst
