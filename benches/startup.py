@@ -12,7 +12,10 @@ from uwbmeas import bench, pattern, startup  # noqa: E402
 
 RAMP = 1e-6
 QUIET_SYMBOLS = 132        # clock periods after the first pulse slot, up to about 1.2 us
-STEP, MAX_STEP = "5p", "20p"
+
+# Both runs leave the step to the truncation error, without the fine points at each
+# window, which would add several hundred steps to each of the 133 clock periods.
+STEP, MAX_STEP = "5p", "100p"
 
 # Every bias that a block builds from iref, the references of the core, and the
 # LNA and splitter operating points.
@@ -26,14 +29,13 @@ def main():
     corner = bench.Corner().check()
     found = bench.probe(corner)
 
-    # The same received symbol from the operating point and at the end of the ramp,
-    # both run with the ramp's time step.
+    # same received symbol from the operating point and after the ramp
     single = bench.aligned(found, (1,))
-    reference = bench.outputs(bench.run(corner, "reference", single, step=STEP, max_step=MAX_STEP),
-                              single)[0]
+    reference = bench.outputs(bench.run(corner, "reference", single, step=STEP, max_step=MAX_STEP,
+                                        fine_spacing=None), single)[0]
     signs = (0,) * QUIET_SYMBOLS + (1,)
     ramped = bench.aligned(found, signs)
-    plot = bench.run(corner, "ramp", ramped, step=STEP, max_step=MAX_STEP,
+    plot = bench.run(corner, "ramp", ramped, step=STEP, max_step=MAX_STEP, fine_spacing=None,
                      extra=NODES + bench.BIAS_NODES, ramp=RAMP)
     t = np.real(plot["time"])
 

@@ -50,8 +50,9 @@ Xint  out_p out_n window dump rf_bias lo_bias cm_loop cm_loop vcm vcm ib_int vco
 * Analysis
 * ------------------------------------------------------------------------------
 
+* The run stops 0.2 ns after the falling-edge check, which is the last measurement.
 .save v(clk) v(vdd) v(lo_p) v(lo_n) i(Vdd)
-.tran 1p {launch + 3*period + 0.2n} 0 2p
+.tran 1p {launch + 1.5*period + 2.2n} 0 2p
 
 .control
 run
@@ -85,9 +86,9 @@ let t_fall_end = t_fall + 2n
 meas tran fall_high max diff from=$&t_fall to=$&t_fall_end
 meas tran fall_low  min diff from=$&t_fall to=$&t_fall_end
 
-* Supply over two whole periods around the second template
+* Supply over the whole period around the second template
 let t_from = 1n + 9.091n / 2
-let t_to   = t_from + 2 * 9.091n
+let t_to   = t_from + 9.091n
 meas tran i_avg avg i(Vdd) from=$&t_from to=$&t_to
 
 * Figures

@@ -16,6 +16,7 @@ from . import pattern, raw, stimulus
 ROOT = Path(__file__).resolve().parents[1]
 
 SIGMA = 33e-12             # pulse sigma
+PULSE_SPAN = 5.0           # PWL points of each pulse reach this many sigma either side
 SOURCE_PEAK = 80e-3        # open-circuit peak behind 50 ohm, 40 mV at the matched input
 WINDOW_HALF = 0.2e-9
 STROBE = 1.0e-9
@@ -34,6 +35,15 @@ REFINE_EXTENSIONS = 2      # further five-point runs while the best point is at 
 PATTERN = (1, -1, 1, 1, 1, -1, -1, 1, -1, 1, 1, -1, -1, -1, 1, -1)
 BIAS_NODES = ("v(xrx.xint.vcas)", "v(xrx.xint.vload)", "v(xrx.vcm)", "v(xrx.lo_bias)",
               "v(xrx.rf_bias)", "v(xrx.xmult.dp)", "v(xrx.xmult.dn)")
+
+# Step control. ngspice's own truncation error sets the step, up to 100 ps between
+# symbols. Extra PWL points 10 ps apart, each a breakpoint, keep it fine from every
+# clock edge to the window's close and over the dump's fall, whose charge injection
+# leaves the carry.
+STEP = "1p"
+MAX_STEP = "100p"
+FINE_SPACING = 10e-12
+DUMP_SETTLE = 0.3e-9
 
 _ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                      r"interrupted due to error|unable to open|no such command|"
@@ -99,12 +109,58 @@ def _logic(name, node, times, values, ramp):
             f"R{name:<7} {name}_src {node} 100\n")
 
 
-def _sources(timing, vdd, receiver_file, ramp=0.0, amplitude=SOURCE_PEAK):
+def fine_spans(timing):
+    """Spans of fine steps: each clock edge to its window's close, and each dump fall.
+
+    A received pulse's own PWL points, 4 ps apart, already hold the step, and a second
+    grid of points beside them would only add steps, so the spans leave the pulse out.
+    """
+    period = stimulus.SYMBOL_NS * 1e-9
+    reach = PULSE_SPAN * SIGMA
+    launches = []
+    for k, shift in enumerate(timing.clock_shift):
+        start = timing.source(k) + shift - CLOCK_EDGE
+        stop = timing.centre(k) + WINDOW_HALF + WINDOW_EDGE
+        if timing.signs[k]:
+            launches += [(start, timing.source(k) - reach), (timing.source(k) + reach, stop)]
+        else:
+            launches.append((start, stop))
+    falls = [timing.centre(0) + DUMP_STOP - period] + [timing.centre(k) + DUMP_STOP
+                                                       for k in range(timing.count)]
+    return launches, [(t - DUMP_EDGE / 2, t + DUMP_EDGE / 2 + DUMP_SETTLE) for t in falls]
+
+
+def refine(times, values, spans, spacing):
+    """The same PWL waveform with added points at most spacing apart inside each span.
+
+    Every PWL point is a breakpoint, so the points keep ngspice's step that fine there.
+    """
+    if not spacing > 0:
+        raise ValueError(f"point spacing {spacing} is not positive")
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    added = []
+    for start, stop in spans:
+        if not stop > start:
+            raise ValueError(f"span {start:.4e} to {stop:.4e} s is empty or reversed")
+        added.append(np.linspace(start, stop, int(np.ceil((stop - start) / spacing)) + 1))
+    if not added:
+        return times, values
+    added = np.unique(np.concatenate(added))
+    added = added[(added > times[0]) & (added < times[-1])]
+    nearest = np.min(np.abs(added[:, None] - times[None, :]), axis=1)
+    added = added[nearest > spacing / 10]
+    merged = np.concatenate([times, added])
+    order = np.argsort(merged, kind="stable")
+    return merged[order], np.concatenate([values, np.interp(added, times, values)])[order]
+
+
+def _sources(timing, vdd, receiver_file, ramp=0.0, amplitude=SOURCE_PEAK, fine_spacing=FINE_SPACING):
     period = stimulus.SYMBOL_NS * 1e-9
     level = 1.0 if ramp else vdd
     centres = [timing.centre(k) for k in range(timing.count)]
     rf_t, rf_v = stimulus.pulse_train([timing.source(k) for k in range(timing.count)],
-                                      timing.signs, amplitude, SIGMA)
+                                      timing.signs, amplitude, SIGMA, span=PULSE_SPAN)
     clock_rises = [timing.source(k) + shift for k, shift in enumerate(timing.clock_shift)]
     clock_t, clock_v = stimulus.edges(clock_rises, [t + period / 2 for t in clock_rises],
                                       level, CLOCK_EDGE)
@@ -114,6 +170,10 @@ def _sources(timing, vdd, receiver_file, ramp=0.0, amplitude=SOURCE_PEAK):
     dump_falls = [centres[0] + DUMP_START - period + (DUMP_STOP - DUMP_START)] + \
                  [c + DUMP_STOP for c in centres]
     dump_t, dump_v = stimulus.edges(dump_rises, dump_falls, level, DUMP_EDGE, start_high=True)
+    if fine_spacing:
+        launches, falls = fine_spans(timing)
+        window_t, window_v = refine(window_t, window_v, launches, fine_spacing)
+        dump_t, dump_v = refine(dump_t, dump_v, falls, fine_spacing)
     if ramp:
         supply = f"""Vdd      vdd      0 PWL(0 0 {ramp:.6e} {{vdd}})
 Bref     vdd      iref I = 50u * min(v(vdd) / {{vdd}}, 1)"""
@@ -146,10 +206,26 @@ Cw_outn  out_n 0 20f
 """
 
 
-def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extra=(), ramp=0.0,
-        amplitude=SOURCE_PEAK):
+def seconds(value):
+    """Seconds from a SPICE time such as '4p' or '1.5n'."""
+    found = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)\s*([munpf]?)s?\s*", str(value), re.I)
+    if not found:
+        raise BenchError(f"{value!r} is not a time")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[found[2].lower()]
+    return float(found[1]) * scale
+
+
+def tran_line(timing, step=STEP, max_step=MAX_STEP):
+    if not 0 < seconds(step) <= seconds(max_step) < timing.stop():
+        raise BenchError(f"step {step} and max step {max_step} do not fit a {timing.stop():.3e} s run")
+    return f"tran {step} {timing.stop():.6e} 0 {max_step}"
+
+
+def run(corner, name, timing, receiver_file=None, step=STEP, max_step=MAX_STEP, fine_spacing=FINE_SPACING,
+        extra=(), ramp=0.0, amplitude=SOURCE_PEAK):
     """One transient of the whole receiver; returns the raw plot."""
     receiver_file = receiver_file or ROOT / "circuits" / "receiver.sp"
+    tran = tran_line(timing, step, max_step)
     vectors = " ".join(("time", "v(out_p)", "v(out_n)", "v(xrx.rf_p)", "v(xrx.rf_n)", "v(xrx.lo_p)",
                         "v(xrx.lo_n)", "v(xrx.xmult.dp)", "v(xrx.xmult.dn)", "i(vdd)")
                        + tuple(v for v in extra if v not in ("v(xrx.xmult.dp)", "v(xrx.xmult.dn)")))
@@ -160,10 +236,10 @@ def run(corner, name, timing, receiver_file=None, step="1p", max_step="4p", extr
     deck.write_text(f"""* receiver {name} at {corner.name}
 .include {corner.header}
 .include {corner.netlist}
-{_sources(timing, corner.vdd, receiver_file, ramp, amplitude)}
+{_sources(timing, corner.vdd, receiver_file, ramp, amplitude, fine_spacing)}
 .control
 save {vectors}
-tran {step} {timing.stop():.6e} 0 {max_step}
+{tran}
 write {result.name} {vectors}
 rusage time
 .endc
