@@ -14,6 +14,7 @@ from uwbmeas import bench, model, pattern, raw, stimulus  # noqa: E402
 SIGNS = (1, -1, 1)
 BAND = (3.1e9, 10.6e9)
 NOISE_SEED = 1
+PULSES = (1.5e-9, 4.5e-9)    # source pulses of either sign into the front end
 
 # ------------------------------------------------------------------------------
 # Decks
@@ -40,7 +41,7 @@ FRONTEND = """* model parameters: front end
 Vdd      vdd       0         {{vdd}}
 Iib_lna  vdd       ib_lna    50u
 Iib_spl  vdd       ib_split  50u
-Vsource  emf       0         dc 0 ac 1
+Vsource  emf       0         dc 0 ac 1 {pulses}
 Rsource  emf       rf_in     50
 Xlna     rf_in col tap feed base ib_lna ib_split vdd 0 lna
 Xtx      col tap base feed 0 transformer
@@ -54,6 +55,8 @@ write frontend_ac.raw v(rf_p) v(rf_n)
 noise v(rf_p, rf_n) vsource lin 151 {start} {stop} 1
 setplot noise1
 write frontend_noise.raw inoise_spectrum
+tran 1p {pulse_stop} 0 2p
+write frontend_tran.raw v(rf_p) v(rf_n)
 rusage time
 .endc
 .end
@@ -180,19 +183,31 @@ def plot(corner, name):
 # ------------------------------------------------------------------------------
 
 def frontend(corner):
+    pulses = stimulus.pulse_train(PULSES, (1, -1), bench.SOURCE_PEAK, bench.SIGMA)
     spice(corner, "frontend", FRONTEND.format(header=corner.header, netlist=corner.netlist,
-                                              load=CORE_LOAD, start=BAND[0], stop=BAND[1]))
+                                              load=CORE_LOAD, start=BAND[0], stop=BAND[1],
+                                              pulses=stimulus.pwl(*pulses), pulse_stop=PULSES[1] + 2.5e-9))
     ac = plot(corner, "frontend_ac.raw")
     f = np.real(ac["frequency"])
     h = ac["v(rf_p)"] - ac["v(rf_n)"]
     low = model.band(f, h)[1]
-    gain, high, delay, misfit = model.fit_frontend(f, h, bench.SIGMA, 1.5e9, 14e9, low)
+
+    # the model's linear front end against the odd part of the circuit's own pulse
+    tran = plot(corner, "frontend_tran.raw")
+    t, odd = model.odd_pulse(np.real(tran["time"]), np.real(tran["v(rf_p)"] - tran["v(rf_n)"]), *PULSES)
+    gain, high, natural, q, delay, misfit = model.fit_frontend(t, odd, bench.SOURCE_PEAK, bench.SIGMA, low)
     noise = plot(corner, "frontend_noise.raw")
     fn = np.real(noise["frequency"])
     density = model.noise_density(fn, np.real(noise["inoise_spectrum"]), np.interp(fn, f, np.abs(h)),
                                   *BAND)
     return {"frontend_gain": gain, "frontend_low_hz": low, "frontend_high_hz": high,
-            "frontend_delay_s": delay, "noise_density_v2hz": density, "frontend_misfit": misfit}
+            "frontend_section_hz": natural, "frontend_q": q, "frontend_delay_s": delay,
+            "noise_density_v2hz": density, "frontend_misfit": misfit}
+
+
+def frontend_shape(values):
+    return [values[name] for name in ("frontend_gain", "frontend_low_hz", "frontend_high_hz",
+                                      "frontend_section_hz", "frontend_q", "frontend_delay_s")]
 
 
 def template(corner):
@@ -220,10 +235,8 @@ def core(corner, values):
     step = 4e-12
     around = np.arange(-0.6e-9, 0.6e-9 + step / 2, step)
     t = np.concatenate([[0.0]] + [c + around for c in centres] + [[centres[-1] + 2e-9]])
-    shape = {name: values[name] for name in ("frontend_gain", "frontend_low_hz", "frontend_high_hz",
-                                               "frontend_delay_s")}
     grid = np.arange(-4e-9, 4e-9, 1e-12)
-    one = model.frontend_pulse(grid, 0.0, bench.SOURCE_PEAK, bench.SIGMA, *shape.values())
+    one = model.frontend_pulse(grid, 0.0, bench.SOURCE_PEAK, bench.SIGMA, *frontend_shape(values))
     lag = grid[np.argmax(one)]
     rf = np.zeros_like(t)
     lo = np.zeros_like(t)
@@ -300,9 +313,8 @@ def main():
     quiet = dict(values, noise_density_v2hz=0.0)
     model.write_parameters(parameters, quiet)
     grid = np.arange(-4e-9, 4e-9, 1e-12)
-    shape = [values[name] for name in ("frontend_gain", "frontend_low_hz", "frontend_high_hz",
-                                       "frontend_delay_s")]
-    lag = grid[np.argmax(model.frontend_pulse(grid, 0.0, bench.SOURCE_PEAK, bench.SIGMA, *shape))]
+    lag = grid[np.argmax(model.frontend_pulse(grid, 0.0, bench.SOURCE_PEAK, bench.SIGMA,
+                                              *frontend_shape(values)))]
     model.write_stimulus(stimulus, timing, values["template_latency_s"] - lag)
     behaviour, shift = model.run_model(corner.folder, parameters, stimulus)
 
@@ -317,6 +329,7 @@ def main():
                  amplitude_error_pct=100 * (model_amplitude / circuit_amplitude - 1),
                  frontend_gain=values["frontend_gain"], frontend_low_ghz=values["frontend_low_hz"] / 1e9,
                  frontend_high_ghz=values["frontend_high_hz"] / 1e9,
+                 frontend_section_ghz=values["frontend_section_hz"] / 1e9, frontend_q=values["frontend_q"],
                  frontend_delay_ps=values["frontend_delay_s"] * 1e12,
                  frontend_misfit_pct=misfit * 100,
                  noise_density_nv_rthz=np.sqrt(values["noise_density_v2hz"]) * 1e9,

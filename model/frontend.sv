@@ -11,18 +11,23 @@ module frontend (
   import receiver_parameters::*;
 
   // 16 ns of delay at most
-  localparam int  LINE  = 16384;
-  localparam real PI    = 3.141592653589793;
-  
+  localparam int  LINE   = 16384;
+  localparam real PI     = 3.141592653589793;
+  localparam real CENTRE = 6.85e9;           // band centre, Hz
+
   real line [LINE];
   int  head = 0;
   int  seed = 0;
   int  seeded_from = 0;
 
+  real warp;
   real high_k, high_b0, high_b1, high_a1;
   real low_k,  low_b0,  low_b1,  low_a1;
+  real section_k, section_norm, section_b0, section_b1, section_b2, section_a1, section_a2;
   real high_input = 0.0, high_output = 0.0;
   real low_input  = 0.0, low_output  = 0.0;
+  real section_input [2] = '{0.0, 0.0};
+  real section_output[2] = '{0.0, 0.0};
 
   real sigma, delay, fraction;
   int  whole;
@@ -31,18 +36,31 @@ module frontend (
   // Coefficients
   // ---------------------------------------------------------------------------
 
-  // first-order sections, bilinear transform prewarped to each corner. From the
-  // EMF to the RF port the circuit falls by about 5 dB an octave across the
-  // band, which one pole follows and a second-order section does not.
-  assign high_k  = $tan(PI * frontend_low_hz * STEP);
+  // Every section is a bilinear transform, s = c (z - 1) / (z + 1), with c
+  // prewarped to the band centre, where the pulse's energy lies, rather than to
+  // each section's own frequency, some of which lie far outside the band.
+  assign warp = 2.0 * PI * CENTRE / $tan(PI * CENTRE * STEP);
+
+  // high-pass  s / (s + w_low)
+  assign high_k  = 2.0 * PI * frontend_low_hz / warp;
   assign high_b0 = 1.0 / (1.0 + high_k);
   assign high_b1 = -high_b0;
   assign high_a1 = (high_k - 1.0) / (high_k + 1.0);
 
-  assign low_k   = $tan(PI * frontend_high_hz * STEP);
+  // low-pass  w_high / (s + w_high)
+  assign low_k   = 2.0 * PI * frontend_high_hz / warp;
   assign low_b0  = low_k / (1.0 + low_k);
   assign low_b1  = low_b0;
   assign low_a1  = (low_k - 1.0) / (low_k + 1.0);
+
+  // second-order low-pass  w_n^2 / (s^2 + s w_n / Q + w_n^2)
+  assign section_k    = 2.0 * PI * frontend_section_hz / warp;
+  assign section_norm = 1.0 + section_k / frontend_q + section_k * section_k;
+  assign section_b0   = section_k * section_k / section_norm;
+  assign section_b1   = 2.0 * section_b0;
+  assign section_b2   = section_b0;
+  assign section_a1   = 2.0 * (section_k * section_k - 1.0) / section_norm;
+  assign section_a2   = (1.0 - section_k / frontend_q + section_k * section_k) / section_norm;
 
   // noise per step, delay in steps
   assign sigma     = $sqrt(noise_density_v2hz / (2.0 * STEP));
@@ -55,7 +73,7 @@ module frontend (
   // ---------------------------------------------------------------------------
 
   always #1 begin
-    real x, high, low;
+    real x, high, low, shaped;
 
     // input noise
     // The generator restarts whenever noise_seed changes, and draws only while
@@ -76,10 +94,16 @@ module frontend (
     low         = low_b0 * high + low_b1 * low_input - low_a1 * low_output;
     low_input   = high;
     low_output  = low;
+    shaped      = section_b0 * low + section_b1 * section_input[0] + section_b2 * section_input[1]
+                  - section_a1 * section_output[0] - section_a2 * section_output[1];
+    section_input[1]  = section_input[0];
+    section_input[0]  = low;
+    section_output[1] = section_output[0];
+    section_output[0] = shaped;
 
     // delay, interpolated between steps
     if (whole > LINE - 2) $fatal(1, "frontend_delay_s beyond the delay line of %0d steps", LINE);
-    line[head] = low;
+    line[head] = shaped;
     v_rf <= frontend_gain * ((1.0 - fraction) * line[(head - whole + LINE) % LINE]
                              + fraction * line[(head - whole - 1 + LINE) % LINE]);
     head = (head + 1) % LINE;

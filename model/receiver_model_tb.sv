@@ -71,22 +71,36 @@ module receiver_model_tb;
   // shift after the pulse's delayed centre, as the integral over f of
   // 2 Re(H E L exp(j 2 pi f shift)). E and L are the pulses' spectra, each
   // A sigma^3 (2 pi f)^2 sqrt(2 pi) exp(-2 pi^2 sigma^2 f^2), and H is the
-  // analogue first-order high-pass times low-pass.
+  // analogue high-pass, low-pass and second-order section in cascade.
   function automatic real overlap(input real peak, input real sigma, input real shift);
     localparam real PI = 3.141592653589793;
     localparam real DF = 10.0e6;
-    real f, w, wl, wh, p, q, d, re, im, spectra, sum;
+    real f, w, wl, wh, wn, p, q, d, re, im, section_re, section_im, product, spectra, sum;
     wl  = 2.0 * PI * frontend_low_hz;
     wh  = 2.0 * PI * frontend_high_hz;
+    wn  = 2.0 * PI * frontend_section_hz;
     sum = 0.0;
     for (int n = 0; n < 6000; n++) begin
       f  = (n + 0.5) * DF;
       w  = 2.0 * PI * f;
+
+      // s wh / ((s + wl) (s + wh))
       p  = wl * wh - w * w;
       q  = w * (wl + wh);
       d  = p * p + q * q;
       re = w * w * wh * (wl + wh) / d;
       im = w * wh * p / d;
+
+      // wn^2 / (s^2 + s wn / Q + wn^2)
+      p          = wn * wn - w * w;
+      q          = w * wn / frontend_q;
+      d          = p * p + q * q;
+      section_re = wn * wn * p / d;
+      section_im = -wn * wn * q / d;
+
+      product = re * section_re - im * section_im;
+      im      = re * section_im + im * section_re;
+      re      = product;
       spectra = peak * sigma ** 3 * w * w * $sqrt(2.0 * PI) * $exp(-2.0 * (PI * sigma * f) ** 2)
                 * template_peak_v * template_sigma_s ** 3 * w * w * $sqrt(2.0 * PI)
                 * $exp(-2.0 * (PI * template_sigma_s * f) ** 2);
@@ -121,7 +135,7 @@ module receiver_model_tb;
 
   initial begin
     string params_file;
-    real   base, level, scaled, saved, expected, gain, energy, sum;
+    real   base, level, scaled, saved, saved_section, saved_q, expected, gain, energy, sum;
     real   held [6];
 
     if (!$value$plusargs("params=%s", params_file)) $fatal(1, "+params=FILE missing");
@@ -230,15 +244,28 @@ module receiver_model_tb;
     expected = gain * overlap(driver.PEAK, driver.SIGMA, LAG + 12.0e-12);
     check("band-pass amplitude (V)", level, expected, 2.0e-3 * expected);
 
+    // The same with the section's resonance inside the band.
+    saved_section       = frontend_section_hz;
+    saved_q             = frontend_q;
+    frontend_section_hz = 8.0e9;
+    frontend_q          = 2.0;
+    single(1, level);
+    expected = gain * overlap(driver.PEAK, driver.SIGMA, LAG + 12.0e-12);
+    check("band-pass amplitude, Q 2 at 8 GHz (V)", level, expected, 2.0e-3 * expected);
+    frontend_section_hz = saved_section;
+    frontend_q          = saved_q;
+
     // wide-band amplitude
     // With a wide band and no delay the overlap has a closed form for equal
-    // sigmas, A_e A_t sigma 3 sqrt(pi) / 4. The 200 GHz edge's group delay of
-    // about 1 ps costs about 0.1 %.
-    frontend_low_hz    = 1.0e6;
-    frontend_high_hz   = 200.0e9;
-    frontend_delay_s   = 0.0;
-    template_sigma_s   = driver.SIGMA;
-    latency            = 0.0;
+    // sigmas, A_e A_t sigma 3 sqrt(pi) / 4. The 200 GHz pole and the 400 GHz
+    // section delay the pulse by about 1.5 ps, which costs about 0.3 %.
+    frontend_low_hz     = 1.0e6;
+    frontend_high_hz    = 200.0e9;
+    frontend_section_hz = 400.0e9;
+    frontend_q          = 0.7071;
+    frontend_delay_s    = 0.0;
+    template_sigma_s    = driver.SIGMA;
+    latency             = 0.0;
     energy = template_peak_v ** 2 * template_sigma_s * 0.75 * $sqrt(3.141592653589793);
     single(1, level);
     expected = gain * driver.PEAK * energy / template_peak_v;

@@ -16,6 +16,8 @@ package receiver_parameters;
   real frontend_gain;
   real frontend_low_hz;
   real frontend_high_hz;
+  real frontend_section_hz;
+  real frontend_q;
   real frontend_delay_s;
   real noise_density_v2hz;
   int  noise_seed;
@@ -29,25 +31,27 @@ package receiver_parameters;
   real output_offset_v;
   real output_compression_v;
 
-  localparam int COUNT = 15;
+  localparam int COUNT = 17;
 
   function automatic string name_of(input int index);
     case (index)
       0:       return "frontend_gain";
       1:       return "frontend_low_hz";
       2:       return "frontend_high_hz";
-      3:       return "frontend_delay_s";
-      4:       return "noise_density_v2hz";
-      5:       return "noise_seed";
-      6:       return "template_peak_v";
-      7:       return "template_sigma_s";
-      8:       return "template_latency_s";
-      9:       return "multiplier_gm_s";
-      10:      return "multiplier_steer_v";
-      11:      return "integrator_c_f";
-      12:      return "integrator_held_error";
-      13:      return "output_offset_v";
-      14:      return "output_compression_v";
+      3:       return "frontend_section_hz";
+      4:       return "frontend_q";
+      5:       return "frontend_delay_s";
+      6:       return "noise_density_v2hz";
+      7:       return "noise_seed";
+      8:       return "template_peak_v";
+      9:       return "template_sigma_s";
+      10:      return "template_latency_s";
+      11:      return "multiplier_gm_s";
+      12:      return "multiplier_steer_v";
+      13:      return "integrator_c_f";
+      14:      return "integrator_held_error";
+      15:      return "output_offset_v";
+      16:      return "output_compression_v";
       default: return "";
     endcase
   endfunction
@@ -63,18 +67,20 @@ package receiver_parameters;
       0:  frontend_gain         = value;
       1:  frontend_low_hz       = value;
       2:  frontend_high_hz      = value;
-      3:  frontend_delay_s      = value;
-      4:  noise_density_v2hz    = value;
-      5:  noise_seed            = int'(value);
-      6:  template_peak_v       = value;
-      7:  template_sigma_s      = value;
-      8:  template_latency_s    = value;
-      9:  multiplier_gm_s       = value;
-      10: multiplier_steer_v    = value;
-      11: integrator_c_f        = value;
-      12: integrator_held_error = value;
-      13: output_offset_v       = value;
-      14: output_compression_v  = value;
+      3:  frontend_section_hz   = value;
+      4:  frontend_q            = value;
+      5:  frontend_delay_s      = value;
+      6:  noise_density_v2hz    = value;
+      7:  noise_seed            = int'(value);
+      8:  template_peak_v       = value;
+      9:  template_sigma_s      = value;
+      10: template_latency_s    = value;
+      11: multiplier_gm_s       = value;
+      12: multiplier_steer_v    = value;
+      13: integrator_c_f        = value;
+      14: integrator_held_error = value;
+      15: output_offset_v       = value;
+      16: output_compression_v  = value;
     endcase
   endtask
 
@@ -114,6 +120,10 @@ package receiver_parameters;
       $fatal(1, "frontend_low_hz must be positive and below frontend_high_hz");
     if (!(frontend_high_hz < 0.5 / STEP))
       $fatal(1, "frontend_high_hz must be below the model's Nyquist frequency");
+    if (!(frontend_section_hz > 0.0 && frontend_section_hz < 0.5 / STEP))
+      $fatal(1, "frontend_section_hz must be positive and below the model's Nyquist frequency");
+    if (!(frontend_q > 0.0))
+      $fatal(1, "frontend_q must be positive");
     if (!(frontend_delay_s >= 0.0))
       $fatal(1, "frontend_delay_s must not be negative");
     if (!(noise_density_v2hz >= 0.0))

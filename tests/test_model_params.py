@@ -35,21 +35,69 @@ def test_band_edges():
     assert high == pytest.approx(2e9, rel=0.02)
 
 
-def test_fit_recovers_gain_corner_and_delay():
-    f = np.linspace(1e9, 15e9, 301)
-    gain, high, delay, misfit = model.fit_frontend(f, first_order(f, 15.0, 15e6, 1.3e9, 24e-12),
-                                                   SIGMA, 1.5e9, 14e9, 15e6)
-    assert gain == pytest.approx(15.0, rel=0.01)
-    assert high == pytest.approx(1.3e9, rel=0.01)
-    assert delay == pytest.approx(24e-12, abs=0.5e-12)
+def pulse_of(response, t=np.arange(-1e-9, 2e-9, 1e-12)):
+    """Response to an 80 mV source pulse of sigma SIGMA at t = 0, by FFT on a longer grid."""
+    grid = np.arange(-4e-9, 4e-9, 1e-12)
+    f = np.fft.rfftfreq(len(grid), 1e-12)
+    wave = np.fft.irfft(np.fft.rfft(g2(grid, 0, SIGMA, 0.08)) * response(f), len(grid))
+    return t, np.interp(t, grid, wave)
+
+
+@pytest.mark.parametrize("natural, q", [(13e9, 1.0), (10e9, 2.0), (18e9, 0.5)])
+def test_fit_recovers_the_second_order_section(natural, q):
+    t, v = pulse_of(lambda f: model.frontend_response(f, 15.0, 15e6, 1.2e9, natural, q, 24e-12))
+    gain, high, fitted_natural, fitted_q, delay, misfit = model.fit_frontend(t, v, 0.08, SIGMA, 15e6)
+    assert gain == pytest.approx(15.0, rel=0.05)
+    assert high == pytest.approx(1.2e9, rel=0.05)
+    assert fitted_natural == pytest.approx(natural, rel=0.05)
+    assert fitted_q == pytest.approx(q, rel=0.05)
+    assert delay == pytest.approx(24e-12, abs=1e-12)
     assert misfit < 0.01
 
 
+def test_fit_follows_a_single_pole():
+    # Without a second-order fall in the band the section leaves it, and the fitted
+    # response must keep the pole's band edge.
+    t, v = pulse_of(lambda f: first_order(f, 15.0, 15e6, 1.3e9, 24e-12))
+    gain, high, natural, q, delay, misfit = model.fit_frontend(t, v, 0.08, SIGMA, 15e6)
+    f = np.logspace(5, 11, 4001)
+    response = model.frontend_response(f, gain, 15e6, high, natural, q, delay)
+    assert model.band(f, response)[2] == pytest.approx(1.3e9, rel=0.03)
+    assert misfit < 0.02
+
+
 def test_fit_reports_a_poor_match():
-    f = np.linspace(1e9, 15e9, 301)
-    s = 1j * f / 4e9
-    two_pole = 8.0 / (1 + math.sqrt(2) * s + s * s)
-    assert model.fit_frontend(f, two_pole, SIGMA, 1.5e9, 14e9, 15e6)[3] > 0.05
+    # an echo 100 ps after the pulse, which no low-pass section makes
+    t, v = pulse_of(lambda f: model.frontend_response(f, 8.0, 15e6, 1.2e9, 13e9, 1.0, 20e-12)
+                    * (1 + 0.6 * np.exp(-2j * math.pi * f * 100e-12)))
+    assert model.fit_frontend(t, v, 0.08, SIGMA, 15e6)[5] > 0.1
+
+
+def test_fit_rejects_a_missing_or_garbled_pulse():
+    t, v = pulse_of(lambda f: model.frontend_response(f, 15.0, 15e6, 1.2e9, 13e9, 1.0, 24e-12))
+    with pytest.raises(MeasureError):
+        model.fit_frontend(t, np.zeros_like(v), 0.08, SIGMA, 15e6)
+    with pytest.raises(MeasureError):
+        model.fit_frontend(t, np.where(t > 0.5e-9, np.nan, v), 0.08, SIGMA, 15e6)
+    with pytest.raises(MeasureError):
+        model.fit_frontend(t[::-1], v, 0.08, SIGMA, 15e6)
+    with pytest.raises(MeasureError):
+        model.fit_frontend(t[:1100], v[:1100], 0.08, SIGMA, 15e6)
+    with pytest.raises(MeasureError):
+        model.fit_frontend(t, v[:-1], 0.08, SIGMA, 15e6)
+
+
+def test_odd_pulse_removes_the_even_part():
+    t = np.arange(0, 8e-9, 1e-12)
+
+    def response(sign, centre):
+        return sign * g2(t, centre, SIGMA, 0.2) + g2(t, centre + 30e-12, 50e-12, 0.03)
+
+    v = response(1, 2e-9) + response(-1, 5e-9) + 0.6
+    grid, part = model.odd_pulse(t, v, 2e-9, 5e-9)
+    assert np.max(np.abs(part - g2(grid, 0, SIGMA, 0.2))) < 1e-6
+    with pytest.raises(MeasureError):
+        model.odd_pulse(t, v, 2e-9, 7e-9)
 
 
 def test_band_rejects_a_sweep_without_edges():

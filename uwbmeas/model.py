@@ -16,8 +16,8 @@ _trapezoid = getattr(np, "trapezoid", None) or np.trapz
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ("receiver_parameters", "frontend", "template", "multiplier", "integrate_dump",
            "output_stage", "receiver_model", "symbol_driver", "run_model")
-NAMES = ("frontend_gain", "frontend_low_hz", "frontend_high_hz", "frontend_delay_s",
-         "noise_density_v2hz", "noise_seed", "template_peak_v", "template_sigma_s",
+NAMES = ("frontend_gain", "frontend_low_hz", "frontend_high_hz", "frontend_section_hz", "frontend_q",
+         "frontend_delay_s", "noise_density_v2hz", "noise_seed", "template_peak_v", "template_sigma_s",
          "template_latency_s", "multiplier_gm_s", "multiplier_steer_v", "integrator_c_f",
          "integrator_held_error", "output_offset_v", "output_compression_v")
 
@@ -61,54 +61,123 @@ def band(f, h):
     return float(gain[top]), low, high
 
 
-def fit_frontend(f, h, sigma, start, stop, low):
-    """Gain, low-pass corner and delay of G exp(-j w tau) / (1 + j f / f_high).
+def section(f, natural, q):
+    """Second-order low-pass of the given natural frequency and quality factor."""
+    s = 1j * np.asarray(f, dtype=float) / natural
+    return 1 / (1 + s / q + s * s)
 
-    The coupling's high-pass corner low is known from the band edges and kept fixed.
-    The fit is a least-squares match to the complex response between start and stop,
-    weighted by the spectrum of a second-derivative Gaussian of the given sigma, so the
-    model's pulse at the multiplier port follows the circuit's. From the EMF to the RF
-    port the response falls by about 5 dB an octave across the band, which a single
-    pole matches to a few percent where a second-order section does not.
+
+def frontend_response(f, gain, low, high, natural, q, delay):
+    """G exp(-j w tau) times a first-order high-pass at low, a first-order low-pass at
+    high and the second-order section."""
+    f = np.asarray(f, dtype=float)
+    s = 1j * f
+    return (gain * np.exp(-2j * math.pi * f * delay) * (s / low) / (1 + s / low) / (1 + s / high)
+            * section(f, natural, q))
+
+
+def _pulse_grid(sigma):
+    """Time grid for FFT pulses, fine and long enough for a pulse of this sigma."""
+    step = min(1e-12, sigma / 20)
+    return np.arange(-4e-9, 4e-9, step)
+
+
+def _filtered_pulse(t, sigma, response):
+    f = np.fft.rfftfreq(len(t), t[1] - t[0])
+    source = stimulus.gaussian_second_derivative(t, sigma)
+    return np.fft.irfft(np.fft.rfft(source) * response(f), len(t))
+
+
+def odd_pulse(t, v, positive, negative, before=0.4e-9, after=2e-9, step=1e-12):
+    """Half the difference of the responses to a positive source pulse centred at
+    positive and a negative one at negative, on a grid from -before to after about
+    each centre, each taken from its level before the pulse."""
+    t, v = _finite(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time axis is not increasing")
+    grid = np.arange(-before, after, step)
+    parts = []
+    for centre in (positive, negative):
+        if centre - before < t[0] or centre + after > t[-1]:
+            raise MeasureError(f"waveform does not cover the pulse at {centre * 1e9:.3g} ns")
+        wave = np.interp(centre + grid, t, v)
+        parts.append(wave - wave[0])
+    return grid, (parts[0] - parts[1]) / 2
+
+
+def fit_frontend(t, v, amplitude, sigma, low, span=0.3e-9):
+    """Gain, low-pass pole, second-order section and delay of the model front end, with
+    the coupling's high-pass corner low kept fixed.
+
+    v is the circuit's response at the RF port to a source pulse of the given amplitude
+    and sigma centred at t = 0. The model's response is fitted to it by least squares
+    within span of its largest sample, which is the stretch the template sees. The
+    returned misfit is the rms error over that stretch relative to the circuit's pulse.
     """
     from scipy.optimize import least_squares
 
-    f, re, im = _finite(np.real(f), np.real(h), np.imag(h))
-    inside = (f >= start) & (f <= stop)
-    if inside.sum() < 5:
-        raise MeasureError("front-end fit band holds fewer than five points")
-    f, h = f[inside], re[inside] + 1j * im[inside]
-    x = (2 * math.pi * f * sigma) ** 2
-    weight = x * np.exp(-x / 2)
+    t, v = _finite(t, v)
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time axis is not increasing")
+    top = int(np.argmax(np.abs(v)))
+    if not np.abs(v[top]) > 0:
+        raise MeasureError("the front end passes no pulse")
+    if t[top] - span < t[0] or t[top] + span > t[-1]:
+        raise MeasureError("waveform does not cover the fit span about its peak")
+    grid = _pulse_grid(sigma)
+    inside = np.abs(grid - t[top]) <= span
+    circuit = np.where(inside, np.interp(grid, t, v), 0.0)
 
-    def model(p):
-        gain, corner, delay = p
-        s = 1j * f
-        return gain * np.exp(-2j * math.pi * f * delay) * (s / low) / (1 + s / low) / (1 + s / corner)
+    # The gain enters linearly and is solved for at each step. The frequencies and Q
+    # are fitted as logarithms and the delay in units of 10 ps, so that the trust
+    # region moves every parameter alike.
+    unit_delay = 1e-11
+
+    def shape(p):
+        return amplitude * _filtered_pulse(grid, sigma, lambda f: frontend_response(
+            f, 1.0, low, math.exp(p[0]), math.exp(p[1]), math.exp(p[2]), p[3] * unit_delay))
+
+    def gain_of(unit):
+        return max(float(np.dot(unit[inside], circuit[inside]) / np.dot(unit[inside], unit[inside])), 0.0)
 
     def residual(p):
-        error = (model(p) - h) * weight
-        return np.concatenate([error.real, error.imag])
+        unit = shape(p)
+        return (gain_of(unit) * unit - circuit)[inside]
 
-    centre = int(np.argmax(weight))
-    start_point = [abs(h[centre]) * math.hypot(1, f[centre] / 1e9), 1e9, 20e-12]
-    fit = least_squares(residual, start_point, x_scale=[1.0, 1e9, 1e-11],
-                        bounds=([0, 1e7, -1e-9], [np.inf, 1e11, 1e-9]))
-    if not fit.success:
-        raise MeasureError(f"front-end fit failed: {fit.message}")
-    gain, corner, delay = fit.x
-    misfit = math.sqrt(np.sum(np.abs((model(fit.x) - h) * weight) ** 2) / np.sum(np.abs(h * weight) ** 2))
-    return float(gain), float(corner), float(delay), misfit
+    # delay of the best correlation within 1 ns
+    def lead(unit):
+        step = grid[1] - grid[0]
+        correlation = np.fft.irfft(np.fft.rfft(circuit) * np.conj(np.fft.rfft(unit)), len(grid))
+        return int(np.argmax(correlation[:int(1e-9 / step)])) * step / unit_delay
+
+    # Several starts are tried, because a section far above the band leaves its Q free
+    # and a poor start can settle there.
+    best = None
+    for high in (0.7e9, 2e9):
+        for natural in (8e9, 16e9):
+            for q in (0.6, 1.5):
+                start = [math.log(high), math.log(natural), math.log(q), 0.0]
+                start[3] = float(np.clip(lead(shape(start)), 0.01, 90.0))
+                fit = least_squares(residual, start, x_scale=[0.3, 0.3, 0.3, 0.5],
+                                    bounds=([math.log(1e8), math.log(1e9), math.log(0.1), 0.0],
+                                            [math.log(1e11), math.log(2e11), math.log(5.0), 100.0]))
+                if fit.success and (best is None or fit.cost < best.cost):
+                    best = fit
+    if best is None:
+        raise MeasureError("front-end fit failed from every start")
+    gain = gain_of(shape(best.x))
+    high, natural, q = (math.exp(value) for value in best.x[:3])
+    misfit = math.sqrt(np.sum(residual(best.x) ** 2) / np.sum(circuit[inside] ** 2))
+    return float(gain), float(high), float(natural), float(q), float(best.x[3] * unit_delay), misfit
 
 
-def frontend_pulse(t, centre, amplitude, sigma, gain, low, high, delay):
+def frontend_pulse(t, centre, amplitude, sigma, gain, low, high, natural, q, delay):
     """The model front end's response to one source pulse, by FFT on a uniform grid t."""
     t = np.asarray(t, dtype=float)
     step = t[1] - t[0]
     source = amplitude * stimulus.gaussian_second_derivative(t - centre, sigma)
     f = np.fft.rfftfreq(len(t), step)
-    s = 1j * f
-    response = gain * np.exp(-2j * math.pi * f * delay) * (s / low) / (1 + s / low) / (1 + s / high)
+    response = frontend_response(f, gain, low, high, natural, q, delay)
     return np.fft.irfft(np.fft.rfft(source) * response, len(t))
 
 
