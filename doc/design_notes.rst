@@ -869,8 +869,101 @@ chain the compression starts has not been traced yet.
 8.6 Bit error rate
 ------------------
 With the receiver's own noise from ``.noise`` and the antenna's noise swept, the model
-gives a bit error rate of 4.5e-3 at typical and 3.0e-3 at slow_hot for an input Eb/N0
-of 9 dB, and no error in 2000 symbols at 12 dB (``make ber``, doc/ber.csv). An ideal
-matched filter would give 3.4e-5 at 9 dB, so the correlator with its template and
-window costs about 3.5 dB. These figures are estimates from ``.noise``, because the
+gives a bit error rate of 3.5e-3 at typical and 5.5e-3 at slow_hot for an input Eb/N0
+of 9 dB. At 12 dB it makes no error in 2000 symbols at typical and 2 at slow_hot
+(``make ber``, doc/ber.csv, with the front end of note 8.7; the first-order front end
+had given 4.5e-3 and 3.0e-3 at 9 dB). An ideal matched filter would give 3.4e-5 at
+9 dB, so the correlator with its template and window costs 3 to 4 dB. These figures are estimates from ``.noise``, because the
 devices are silent in a transient.
+
+8.7 Second-order front end
+--------------------------
+The first-order front end missed the circuit's pulse by up to 26 % rms at fast_cold,
+and its fit, made on the ac sweep's logarithmically spaced points, weighted the band
+below 3 GHz too heavily. At the benches' 80 mV source pulse the LNA also compresses the
+positive symbol's pulse at the RF port by 8 to 11 % and the negative one's by 0.3 to
+2.3 %, which no small-signal sweep shows. The model bench now runs a transient of the
+front end, loaded by the core in hold, with one source pulse of each sign, and fits the
+model's linear front end to the odd part of the two responses within 0.3 ns of the
+peak. Every section of the model is a bilinear transform prewarped to the band centre,
+because prewarping to a natural frequency far above the band shifted the in-band pole
+by 1.6 to 8 %.
+
+Each attempt was run with ``signoff sim signoff/receiver.toml model --corner
+typical,slow_hot,slow_cold,fast_cold,fast_hot``. Their figures of ``model_agreement``
+at typical, slow_hot, slow_cold, fast_cold and fast_hot are listed below.
+
+1. A second-order low-pass in place of the pole: 12.2, -0.3, 8.0, 4.0 and -8.3 %. The
+   fit took Q to its lower bound of 0.02 at four corners, where the section is one pole
+   at 0.9 to 3.2 GHz with the other far above the band, and the misfit was 2.8 to
+   12.3 % rms.
+2. The pole kept and a second-order section added: 10.4, -0.3, 1.0, -1.6 and -7.6 %.
+   The pole lies at 0.87 to 1.56 GHz and the section at 12.2 to 21.4 GHz with Q of 0.51
+   to 1.49, and the misfit is 2.4 to 4.7 % rms.
+
+The error of attempt 2 was split at each corner on the run's own waveforms. The front
+end's share compares the model's RF pulse with the receiver's port pulse through the
+receiver's template, the template's share compares the model's template with the
+receiver's, and the core's share is what remains. The shares are given below in
+percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - typical
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - front end
+     - -1.6
+     - +1.0
+     - +1.3
+     - -4.6
+     - -0.7
+   * - template
+     - +3.2
+     - -9.1
+     - +0.5
+     - +6.2
+     - -0.4
+   * - core
+     - +8.2
+     - +8.2
+     - -1.1
+     - -3.3
+     - -7.5
+
+The first-order front end's share on the same waveforms was -2.2, +6.8, +7.5, -15.9
+and -0.3 %. The remaining front-end share at fast_cold is mostly the difference between
+the front end in hold and in the receiver, where the window is open during the pulse
+(-4.5 % at fast_cold, -2.1 % at typical). A front end closer to the circuit raises the
+typical figure, so the third attempt went to the core's calibration (note 8.8).
+
+8.8 Calibration at the receiver's port timing and levels
+--------------------------------------------------------
+The drawn core fed with the receiver's own port voltages (rf_p, rf_n, lo_p and lo_n
+replayed from a receiver run into the extracted core with its bias block) gives the
+receiver's held output within 0.03 %, so the core's share of the error lies in what the
+calibration deck puts on the ports. The 150 ohm stand-in delays the RF port by about
+23 ps, which put the pulse 20 ps later in the window than in the receiver and raised the
+charge by 4 %. The fixed port gains put 584 mV of template on the quad gates at typical
+against the model's 536 mV, because the gates load the template harder in the window (a
+gain of 0.43) than in hold (0.51).
+
+In the third attempt each stand-in was predistorted by its own transfer in hold, the
+window was centred on the port's pulse, and the template was rescaled in a second run
+to the model's peak. ``model_agreement`` then read 1.4, -8.3, 4.3, -14.4 and -11.8 % at
+typical, slow_hot, slow_cold, fast_cold and fast_hot (``signoff sim`` of the model bench
+at the five corners). That is worse than attempt 2 of note 8.7, which is kept, so the
+row stays open with its best figure of 10.4 % at typical.
+
+The remaining error is in the port common modes. The splitter's outputs carry a common
+mode that follows the signal, and with it held flat the negative symbol rises by 13.7 %
+and the positive by 2.2 % at typical. With the calibration deck's common modes in place
+of the receiver's, the fast_hot output falls by 7.7 %, which is its whole error. The
+stand-ins carry neither the splitter's nor the template generator's common mode, so the
+next calibration must drive them with the front end's own common-mode response for each
+sign, or hold the real splitter and template generator in the deck, and calibrate on
+both signs.

@@ -278,3 +278,82 @@ plan. The cases below are the reviewer's, with the answer that was built.
        stack is one VBE below a PMOS mirror.
      - Row ``startup`` at every corner (the LNA and splitter biases are among the
        settled nodes), crossings.
+
+5 Review of the drawn core
+==========================
+
+The receiver with its multiplier and integrator drawn and extracted was read as at a
+design review: its netlists, its pending list, the pattern waveforms at each corner and
+at the crossing ff, 1.08 V, 85 C, and a clean-clone run of the whole sign-off. That
+crossing became the fifth corner, fast_hot, of every configuration. The findings are
+given below with the fix and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - At fast_hot (ff, 1.08 V, 85 C, bcs passives and HBTs) the whole receiver holds
+       47.3 mV, 57 mV on positive symbols and 47 mV on negative ones. The template at
+       the quad gates peaks at 274 mV against 535 mV at typical, and the core benches
+       give held charge -22.6 %, window drift 146 mV and headroom -83 mV. The crossings
+       record had run block benches only, so it listed the small template and missed
+       the lost function.
+     - Not built yet. The output is to be traced stage by stage against typical and the
+       losing stages mended. Until then the row stands in the pending list.
+     - Every row of ``signoff/receiver.toml`` at fast_hot, ``integrated_output`` and
+       ``offset`` on the extracted core among them. The whole receiver's pattern bench
+       is to join ``make crossings``.
+   * - G2
+     - serious
+     - The x common mode in the window follows the hold levels of the dummies and the
+       quad sources and no loop: window drift 174 mV at typical and 389 mV at
+       fast_cold, held charge -17 %, 4 of 20 offset samples under 80 mV at slow_hot. In
+       symbol 10 of the pattern at typical the held difference peaks at 204 mV about
+       150 ps after the pulse and falls to 127 mV by the strobe, while the x common
+       mode climbs from 0.60 to 0.88 V, so 38 % of the correlation is lost after it is
+       made.
+     - Not built yet. One of the schemes named in design note 7.6 (a dummy hold level
+       referred to lo_bias, a sampled common-mode servo on the loads, a quad reference
+       mirror at the replica's drain voltage) is to be chosen after a review of its
+       own.
+     - Rows ``window_drift``, ``headroom``, ``held_charge``, ``quad_hold`` and
+       ``offset_nominal`` at five corners, each in the pending list until met.
+   * - G3
+     - serious
+     - ``model_agreement`` read 10.5 % at typical against 10 %. The model's single-pole
+       front end missed the circuit's pulse by 26 % at fast_cold.
+     - The model's front end gained a second-order section, with its frequency and Q
+       fitted at each corner to the circuit's pulse (design note 8.7), and the core's
+       calibration was retried at the receiver's port timing and levels (note 8.8).
+       The best of the three attempts gives 10.4 % at typical and -7.6 to 1.0 % at the
+       other four corners, so the row stays in the pending list with that figure. The
+       remaining error is the port common modes that the calibration's stand-ins do not
+       carry.
+     - Bench ``model`` at five corners, row ``model_agreement``.
+   * - G4
+     - moderate
+     - On a fresh clone ``make pattern`` failed, because signoff found no
+       build/lvs/multiplier.sp. The bench targets did not build the drawn cells and
+       their extraction.
+     - ``make pattern`` and ``make bench`` depend on ``make pex``, which draws and
+       extracts the core. Every command of the README's Use section was run on a
+       fresh clone.
+     - ``.ci/run`` cleans the tree and runs ``make bench BENCH=hold`` before the tests.
+   * - G5
+     - moderate
+     - A clean-clone CI run took 33 minutes at four corners, and a fifth corner adds
+       about a quarter. The offset bench (1,450 to 1,700 s of CPU a corner) and the
+       startup bench (710 to 800 s) take two thirds of it.
+     - The whole-receiver benches let ngspice's truncation error set the step under a
+       100 ps ceiling, with breakpoints only around each window and dump fall, and the
+       template bench stops after its last measurement. Every row, sample, corner and
+       fault is kept. The bench figures at typical before and after are in
+       doc/step_control.rst, and the CPU time of one deck fell by 28 to 37 %.
+     - The README's CPU table and the wall time of the clean-clone run at five corners.

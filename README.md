@@ -137,8 +137,11 @@ make ber         # the model's bit error rate against input Eb/N0, into doc/ber.
 make test        # the unit tests, the model's tests, then signoff run on every configuration
 ```
 
-`make bench BENCH=noise CORNER=slow_hot` runs any other bench at one corner.
-`.ci/run` installs what the tests use and runs `make test`. The drawn cells are compared
+`make bench BENCH=noise CORNER=slow_hot` runs any other bench at one corner. Every
+target that simulates draws and extracts the multiplier and integrator first, so each
+command above works on a fresh clone. `.ci/run` installs what the tests use, runs
+`make bench BENCH=hold` from a cleaned tree to catch a target that misses what it needs,
+and then runs `make test`. The drawn cells are compared
 with their schematics less the estimated wire capacitors (`Cw...`), which stand in for
 the wiring that the layout draws. The receiver simulates the multiplier and integrator
 from `build/pex/`, Magic's extraction with each device's fingers written back as one
@@ -150,7 +153,11 @@ faster. The block configurations judge Magic's own netlist.
 
 Every bench is a plain ngspice deck in `benches/`, or a Python script there that runs
 several ngspice decks and makes a decision (the alignment search, the supply ramp). The
-measurement code is the package `uwbmeas`, tested under `tests/`.
+measurement code is the package `uwbmeas`, tested under `tests/`. The whole-receiver
+benches leave the time step to ngspice's truncation error under a 100 ps ceiling, with
+breakpoints every 10 ps from each clock edge to the window's close and over each dump
+fall. doc/step_control.rst gives every figure at typical before and after that change,
+each within its numerical noise.
 
 The benches, what they run and the figures they print are listed below.
 
@@ -202,10 +209,13 @@ template samples take most of it.
 
 The real-number SystemVerilog model in `model/` follows the top cell block by block
 and runs in Icarus Verilog (`iverilog -g2012`) on a fixed step of 1 ps. The frontend
-applies the gain G, first-order high-pass and low-pass sections and the delay to the
-source EMF plus white noise. From the EMF to the RF port the circuit falls by about
-5 dB an octave across the band, which a single pole follows within about 9 % of the
-pulse-weighted response, where a second-order section misses by 30 %. The template is
+applies the gain G, a first-order high-pass, a first-order low-pass, a second-order
+low-pass section and the delay to the source EMF plus white noise, each section a
+bilinear transform prewarped to the band centre. From the EMF to the RF port the
+circuit falls by about 5 dB an octave across the band and faster above 12 GHz. The
+pole, at 0.9 to 1.6 GHz, holds the slope and the section, at 12 to 21 GHz with a Q of
+0.5 to 1.5, the fall, and together they follow the circuit's pulse within 2.4 to 4.7 %
+rms. The template is
 A_t (1 - x^2) exp(-x^2/2) with x = (t - t_c - tau_t) / sigma_t after each rising clock
 edge at t_c. The multiplier gives i = g_c v_rf tanh(v_lo / V_st). The integrator adds
 i dt to the charge q while the window is high, clears it while dump is high and holds
@@ -221,6 +231,7 @@ unknown, missing, repeated or unreadable entry stops the run with an error.
 |---|---|---|
 | frontend_gain | G | frontend, EMF to the differential RF port |
 | frontend_low_hz, frontend_high_hz | f_low, f_high | frontend band edges |
+| frontend_section_hz, frontend_q | f_n, Q | frontend second-order section |
 | frontend_delay_s | tau_fe | frontend delay |
 | noise_density_v2hz, noise_seed | S_n | one-sided noise density at the EMF, 0 for none, and its seed |
 | template_peak_v, template_sigma_s, template_latency_s | A_t, sigma_t, tau_t | template |
@@ -243,10 +254,11 @@ With `+align` the harness first tries every clock shift from -60 to +60 ps in 1 
 steps on the first symbol that carries a pulse, with noise off, and prints the shift of
 the largest output of that symbol's sign (`align_shift_s`). That run takes about 20 s.
 The bench `model` of `signoff/receiver.toml` takes the parameters from block runs at
-each corner, through the same netlists as every other bench: an ac sweep and `.noise`
-of the front end loaded by the core in hold (gain, the lower band edge, a
-least-squares fit of one pole and a delay over 1.5 to 14 GHz weighted by the pulse's
-spectrum, and the input noise density averaged over the band), the template generator
+each corner, through the same netlists as every other bench: an ac sweep, `.noise` and
+a transient of the front end loaded by the core in hold (the lower band edge, the input
+noise density averaged over the band, and a least-squares fit of the gain, pole,
+section and delay to the odd part of its response to one source pulse of each sign,
+within 0.3 ns of the peak), the template generator
 loaded by the quad (peak, sigma from the main lobe's zero crossings, latency from the
 clock edge), and the drawn multiplier and integrator between stand-ins that carry the
 model's own RF pulse and template at three delays and two template scales (g_c and V_st
@@ -262,7 +274,8 @@ model at those corners over six input Eb/N0 values with that V_c.
 The records of `make linearity` and `make ber` are committed with their generators.
 The integrated output is 1 dB compressed at 130 mV of source EMF peak at typical and
 111 mV at slow_hot (doc/linearity.csv, doc/compression.csv). The bit error rate of the
-model, an estimate from `.noise`, is shown below (doc/ber.csv); a triangle marks a point
+model, an estimate from `.noise`, is shown below (doc/ber.csv). It is 3.5e-3 at
+typical and 5.5e-3 at slow_hot for an input Eb/N0 of 9 dB. A triangle marks a point
 with no error in 2000 symbols, drawn at 1/2000.
 
 ![Bit error rate of the model against input Eb/N0](doc/ber.png)
