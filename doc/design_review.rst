@@ -355,5 +355,6 @@ given below with the fix and the run that covers each.
        100 ps ceiling, with breakpoints only around each window and dump fall, and the
        template bench stops after its last measurement. Every row, sample, corner and
        fault is kept. The bench figures at typical before and after are in
-       doc/step_control.rst, and the CPU time of one deck fell by 28 to 37 %.
+       doc/step_control.rst, and the CPU time of one deck fell by 28 to 37 %. A
+       clean-clone CI run at five corners took 28.5 minutes (commit bd1c316).
      - The README's CPU table and the wall time of the clean-clone run at five corners.

@@ -39,8 +39,8 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit bfc3417 on
-2026-12-21. In every bench of the receiver the multiplier and integrator are simulated from
+Every figure below was made by `.ci/run` on a clean clone of commit bd1c316 on
+2026-12-21, at the five corners of the lock. In every bench of the receiver the multiplier and integrator are simulated from
 their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
 marks a row `schematic` where any block of its bench comes from a schematic, and
 `configured` where every block comes from the extraction. The drawn cells' own rows are
@@ -50,62 +50,62 @@ The margin is the distance of the worst figure from the nearest limit, negative 
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
 That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF OPEN`
 for the receiver, with every failure on the pending list, and both planted faults of the
-receiver caught. The later commits change only the documents, the bit error rate
-record and the pending list's entry for it. The tables are written by
+receiver caught. The later commits change only the documents and the pending list's
+wording. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
 
 The locked rows of the specification are listed below.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| s11 | <= -8 | dB | -9.29 | -9.97 | -9.22 | -9.09 | 1.09 | schematic |
-| s11_stretch | <= -10 | dB | -9.29 | -9.97 | -9.22 | -9.09 | -0.905 | schematic |
-| gain | >= 10 | dB | 14.8 | 11.8 | 14.2 | 15.2 | 1.82 | schematic |
-| noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 0.96 | schematic |
-| noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  | 1.09 | schematic |
-| lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 0.0741 | schematic |
-| function_typical | >= 80 | mV | 115 |  |  |  | 34.9 | schematic |
-| integrated_output | >= 80 | mV | 115 | 89.8 | 131 | 141 | 9.76 | schematic |
-| carry | <= 4 | mV | 0.241 | 0.252 | 0.268 | 0.217 | 3.73 | schematic |
-| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.133 to 0.145 | -0.18 to 0.17 | -0.176 to 0.165 | -0.1 to 0.127 | 0.32 | schematic |
-| power | <= 24 | mW | 23.1 |  |  |  | 0.889 | schematic |
-| cmfb_phase_margin | >= 45 | deg | 56.4 | 59.1 | 60.6 | 56.3 | 11.3 | configured |
-| startup | <= 1000 | ns | 68.7 | 77.8 | 151 | 59.6 | 849 | schematic |
-| model_agreement | >= -10 and <= 10 | % | 10.5 | 5.26 | 3.56 | -7.7 | -0.496 | schematic |
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | fast_hot | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---:|---|
+| s11 | <= -8 | dB | -9.29 | -9.97 | -9.22 | -9.09 | -9.21 | 1.09 | schematic |
+| s11_stretch | <= -10 | dB | -9.29 | -9.97 | -9.22 | -9.09 | -9.21 | -0.905 | schematic |
+| gain | >= 10 | dB | 14.8 | 11.8 | 14.2 | 15.2 | 14.9 | 1.82 | schematic |
+| noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 4.06 | 0.96 | schematic |
+| noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  |  | 1.09 | schematic |
+| lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 1.13 | 0.0741 | schematic |
+| function_typical | >= 80 | mV | 115 |  |  |  |  | 34.9 | schematic |
+| integrated_output | >= 80 | mV | 115 | 89.7 | 130 | 141 | 47.4 | -32.6 | schematic |
+| carry | <= 4 | mV | 0.241 | 0.252 | 0.268 | 0.217 | 0.179 | 3.73 | schematic |
+| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.133 to 0.144 | -0.18 to 0.17 | -0.176 to 0.164 | -0.1 to 0.127 | -0.281 to 0.312 | 0.188 | schematic |
+| power | <= 24 | mW | 23.1 |  |  |  |  | 0.89 | schematic |
+| cmfb_phase_margin | >= 45 | deg | 56.4 | 59.1 | 60.6 | 56.3 | 51.4 | 6.39 | configured |
+| startup | <= 1000 | ns | 68.7 | 77.8 | 151 | 59.6 | 50.5 | 849 | schematic |
+| model_agreement | >= -10 and <= 10 | % | 10.4 | -0.296 | 1.02 | -1.64 | -7.69 | -0.351 | schematic |
 
 The rows below are the project's own, one for each bound that a design review put on a
 block.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| quad_mismatch | <= 1.5 (sigma) | % | 1.07 |  | 1.32 |  | 0.179 | configured |
-| load_mismatch | <= 0.5 (sigma) | % | 0.215 |  | 0.218 |  | 0.282 | configured |
-| headroom | >= 50 | mV | -64.7 | -27.1 | -11.9 | -49.8 | -115 | schematic |
-| template_peak | >= 300 | mV | 535 | 371 | 464 | 597 | 70.8 | schematic |
-| template_common_mode | <= 20 | mV | 15.4 | 6.82 | 18.4 | 36.6 | -16.6 | schematic |
-| held_charge | >= -5 and <= 5 | % | -17.2 |  | -8.56 | -16.5 | -12.2 | configured |
-| x_capacitance | <= 350 | fF | 289 | 293 | 295 | 287 | 55.2 | configured |
-| window_drift | >= -15 and <= 15 | mV | 174 | -2.79 | -1.43 | 389 | -374 | configured |
-| quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.523 | configured |
-| vcm_phase_margin | >= 45 | deg | 91.4 | 94.1 | 91.2 | 90.1 | 45.1 | configured |
-| pattern_walk | <= 3 | % | 2.87 | 0.955 | 1.32 | 3.17 | -0.174 | schematic |
-| startup_symbol | >= -2 and <= 2 | % | 3.02 | 2.63 | 0.647 | 3 | -1.02 | schematic |
-| offset_nominal | >= 80 | mV | 96.7 to 134 | 72.7 to 98.6 | 83 to 145 | 117 to 174 | -7.28 | schematic |
-| alignment_skew | <= 5 | ps | 1.58 | 1.3 | 0.948 | 1.37 | 3.42 | schematic |
-| template_peak_mismatch | >= 300 | mV |  | 269 to 420 |  |  | -30.7 | schematic |
-| template_lead_spread | <= 3 (sigma) | ps |  | 4.26 |  |  | -1.26 | schematic |
-| template_trail_spread | <= 3 (sigma) | ps |  | 5.58 |  |  | -2.58 | schematic |
-| template_width_spread | <= 3 (sigma) | ps |  | 7.05 |  |  | -4.05 | schematic |
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | fast_hot | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---:|---|
+| quad_mismatch | <= 1.5 (sigma) | % | 1.07 | 0.931 | 1.32 | 1.28 | 0.941 | 0.179 | configured |
+| load_mismatch | <= 0.5 (sigma) | % | 0.215 | 0.203 | 0.218 | 0.221 | 0.208 | 0.279 | configured |
+| headroom | >= 50 | mV | -64.7 | -27.1 | -11.9 | -49.8 | -83.3 | -133 | schematic |
+| template_peak | >= 300 | mV | 535 | 371 | 464 | 597 | 296 | -3.74 | schematic |
+| template_common_mode | <= 20 | mV | 15.4 | 6.82 | 18.4 | 36.6 | 39.1 | -19.1 | schematic |
+| held_charge | >= -5 and <= 5 | % | -17.2 | -14.7 | -8.56 | -16.5 | -22.6 | -17.6 | configured |
+| x_capacitance | <= 350 | fF | 289 | 293 | 295 | 287 | 288 | 55.2 | configured |
+| window_drift | >= -15 and <= 15 | mV | 174 | -2.79 | -1.43 | 389 | 146 | -374 | configured |
+| quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.609 | 0.391 | configured |
+| vcm_phase_margin | >= 45 | deg | 91.4 | 94.1 | 91.2 | 90.1 | 92.3 | 45.1 | configured |
+| pattern_walk | <= 3 | % | 2.88 | 1 | 1.32 | 3.19 | 2.23 | -0.187 | schematic |
+| startup_symbol | >= -2 and <= 2 | % | 3 | 2.59 | 0.65 | 2.98 | 1.02 | -0.999 | schematic |
+| offset_nominal | >= 80 | mV | 96.8 to 134 | 72.8 to 98.6 | 83 to 145 | 118 to 174 | 36.5 to 69.8 | -43.5 | schematic |
+| alignment_skew | <= 5 | ps | 1.57 | 1.29 | 0.946 | 1.36 | 0.935 | 3.43 | schematic |
+| template_peak_mismatch | >= 300 | mV | 478 to 550 | 269 to 420 | 362 to 502 | 574 to 604 | 194 to 345 | -106 | schematic |
+| template_lead_spread | <= 3 (sigma) | ps | 2.72 | 4.26 | 3.16 | 1.78 | 3.79 | -1.26 | schematic |
+| template_trail_spread | <= 3 (sigma) | ps | 2.98 | 5.58 | 4.62 | 2.27 | 4.65 | -2.58 | schematic |
+| template_width_spread | <= 3 (sigma) | ps | 4.01 | 7.05 | 5.83 | 2.86 | 6.29 | -4.05 | schematic |
 
 The drawn cells are judged in configurations of kind analog, each with one row on a
 short bench of its own, on the extracted layout.
 
-| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | Margin | Netlist |
-|---|---|---|---:|---:|---:|---:|---:|---|
-| conversion_gain | >= 1.3 | mS | 1.82 | 1.43 | 2.36 | 2.33 | 0.13 | layout |
-| held_output | >= 120 | mV | 200 | 190 | 207 | 202 | 70 | layout |
+| Row | Limit | Unit | typical | slow_hot | slow_cold | fast_cold | fast_hot | Margin | Netlist |
+|---|---|---|---:|---:|---:|---:|---:|---:|---|
+| conversion_gain | >= 1.3 | mS | 1.82 | 1.43 | 2.36 | 2.33 | 1.33 | 0.0276 | layout |
+| held_output | >= 120 | mV | 200 | 190 | 207 | 202 | 188 | 68.4 | layout |
 
 The layouts of the multiplier and integrator are shown below. They are drawn by
 `layout/multiplier.py` and `layout/integrator.py` from the kit's PCells (`make layout`),
@@ -182,28 +182,27 @@ The benches, what they run and the figures they print are listed below.
 
 The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
-given below for the same run. The offset bench's figure covers all 20 samples, the
-template bench's figure at slow_hot covers its 20 mismatch samples, and the mismatch
-bench runs only at the two corners of its rows. The whole CI run took 51 minutes of
-wall time on 8 cores, the first ten of them beside `make ber`. That is above the 30 minutes aimed at; the offset, startup and
-template samples take most of it.
+given below for the same run. The offset, template and mismatch benches' figures cover
+their 20 samples at every corner. The whole CI run took 28.5 minutes of wall time on
+8 cores (1712 s), with nothing else running. The design review's clean-clone run had
+taken 33 minutes at four corners before the step control of doc/step_control.rst.
 
-| bench | typical | slow_hot | slow_cold | fast_cold |
-|---|---:|---:|---:|---:|
-| cmfb | 1 | 1 | 1 | 1 |
-| core | 18 | 19 | 21 | 20 |
-| frontend | 2 | 3 | 1 | 3 |
-| headroom | 60 | 59 | 58 | 63 |
-| hold | 0 | 0 | 0 | 0 |
-| mismatch | 9 | not run | 10 | not run |
-| model | 224 | 232 | 237 | 244 |
-| noise | 1 | 3 | 1 | 2 |
-| offset | 2297 | 2134 | 2135 | 1958 |
-| pattern | 576 | 579 | 581 | 603 |
-| polarity | 53 | 54 | 53 | 57 |
-| stability | 0 | 0 | 0 | 0 |
-| startup | 1252 | 1090 | 1101 | 1382 |
-| template | 108 | 2485 | 112 | 111 |
+| bench | typical | slow_hot | slow_cold | fast_cold | fast_hot |
+|---|---:|---:|---:|---:|---:|
+| cmfb | 1 | 1 | 1 | 1 | 1 |
+| core | 15 | 9 | 10 | 12 | 14 |
+| frontend | 1 | 1 | 1 | 1 | 1 |
+| headroom | 29 | 25 | 37 | 26 | 40 |
+| hold | 0 | 0 | 0 | 0 | 0 |
+| mismatch | 4 | 4 | 4 | 4 | 2 |
+| model | 119 | 95 | 104 | 120 | 103 |
+| noise | 1 | 1 | 1 | 1 | 0 |
+| offset | 732 | 741 | 794 | 806 | 731 |
+| pattern | 175 | 189 | 198 | 163 | 166 |
+| polarity | 15 | 23 | 16 | 20 | 14 |
+| stability | 0 | 0 | 0 | 0 | 0 |
+| startup | 465 | 437 | 417 | 515 | 460 |
+| template | 673 | 812 | 699 | 655 | 737 |
 
 ## 5 Behavioural model
 
