@@ -344,7 +344,8 @@ given below with the fix and the run that covers each.
        their extraction.
      - ``make pattern`` and ``make bench`` depend on ``make pex``, which draws and
        extracts the core. Every command of the README's Use section was run on a
-       fresh clone.
+       fresh clone, ``make crossings`` and ``make linearity`` before the step control
+       of doc/step_control.rst and the others after it.
      - ``.ci/run`` cleans the tree and runs ``make bench BENCH=hold`` before the tests.
    * - G5
      - moderate
