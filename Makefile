@@ -24,7 +24,7 @@ pattern: pex
 bench: pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# block benches at the corner crossings, recorded in doc/crossings.rst
+# block benches and the whole-receiver pattern at the corner crossings, into doc/crossings.rst
 crossings: pex
 	$(PYTHON) tools/crossings.py 4
 

@@ -114,7 +114,22 @@ Cwire_c  complement vss {3f*size}
 
 * Bias
 XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ diode at the mirrors' length, 1 mV of threshold mismatch
-XMD vss   ibias vss vss sg13_lv_nmos w=10u l=4u   ng=1 as=3.4p  ad=3.4p  ps=20.68u pd=20.68u   $ about 0.4 pF of bias decoupling
+XMD vss   ibias vss vss sg13_lv_nmos w=4u  l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ cut by the gate of XMBS, so the kick that sets the starve current is kept
+
+* Fast-corner shunt. At ff, 85 C and bcs the taps come about a quarter closer
+* together while the tap buffers keep their speed, so the drivers lose swing.
+* XMBS then takes part of ibias beside XMB and the mirrors carry less. Its
+* source returns through devices held in weak inversion, which conduct only
+* where the threshold is low. Their gate comes from rhigh over rppd, and rhigh
+* falls faster with temperature and at bcs, which lifts the gate when hot.
+* Elsewhere the shunt takes about 1 % of ibias, and nothing at slow_cold.
+XRST  vdd        shunt_gate vss rhigh w=1u l=67u                          $ 100 kohm, 10 uA from the supply
+XRSB  shunt_gate vss        vss rppd  w=1u l=54u                          $ 0.15 V at typical, 0.18 V at fast_hot
+XMBS  ibias ibias shunt vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ twice XMB's width, 40 % of ibias at fast_hot
+XMW0  shunt shunt_gate vss vss template_nmos w=150u                       $ four devices average the kit's per-device length draw
+XMW1  shunt shunt_gate vss vss template_nmos w=150u
+XMW2  shunt shunt_gate vss vss template_nmos w=150u
+XMW3  shunt shunt_gate vss vss template_nmos w=150u
 
 * Input sharpening
 XIN0 clk   clk_b  vdd vss template_inverter wn=6u  wp=12u l=0.26u   $ light load on the 100 ohm clock source

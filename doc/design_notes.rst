@@ -322,6 +322,36 @@ spread rows, the peak under mismatch at slow_hot and the walk at slow_cold stay 
 The remaining width spread comes from two tap paths of about ten devices each; the
 largest shares are the pull-up (2.7 ps) and the sensing pair (2.5 ps).
 
+2.16 Peak at the fast and hot corner
+------------------------------------
+At fast_hot the taps came about a quarter closer together than at typical (46 against
+62 ps), since the fast process, the heat and the bcs capacitors each shorten the lobe by
+8 to 10 %, while the tap buffers kept their typical speed. The drivers reached only part
+of their swing and the template peaked at 296 mV (bench ``template``). The attempts are
+listed below, each on the template and pattern benches at fast_hot.
+
+1. Tap buffers or drivers 1.3 times larger gave 290 to 317 mV for about 0.39 mA more
+   supply current. Not kept.
+2. A leak of 650 um from the bias node, with its gate at an eighth of the supply, gave
+   428 mV, but the bias diode then ran at about 34 uA and settled slowly after each
+   launch kick. The lobe grew by 1.7 ps over the pattern, and the pattern bench gave
+   78.7 mV with a walk of 3.56 %. Not kept.
+3. A second diode, XMBS, beside the bias diode, whose source returns to vss through
+   devices held in weak inversion. Their gate comes from an rhigh over rppd divider,
+   and rhigh falls faster than rppd with temperature and at bcs, so the shunt takes
+   40 % of ibias at fast_hot, about 1 % at the other corners and nothing at slow_cold,
+   and the bias node stays as stiff as one 50 uA diode. The decoupling device XMD went
+   from 10/4 to 4/4 um, so that the new gate leaves the launch kick unchanged. Kept.
+
+With attempt 3 the fast_hot peak is 451 mV, with a 92 ps main lobe and 28.3 mV of common
+mode, and 421 mV in the worst of 20 mismatch samples. The other corners' peaks are
+within 7 mV of before, the typical lobe is 78.4 ps (78.5 ps before) and the supply
+current rises by 11 uA. The pattern bench gives 93.9 mV at fast_hot (47.4 mV before),
+115.0 mV at typical, 89.7 mV at slow_hot, 131.4 mV at slow_cold and 140.3 mV at
+fast_cold, with walks of 2.80, 2.93, 1.00, 1.05 and 3.20 %. Part of the gain assumes that
+bcs resistors come with ff devices. The heat alone also lifts the shunt's gate, but ff
+devices with typical resistors were not run.
+
 3 Multiplier and integrator
 ===========================
 
@@ -643,6 +673,10 @@ coefficient of 3100 ppm/K would upset a level, as listed below.
    * - integrator XRxr
      - 5 kohm
      - replica drain resistor, about 700 rsil squares
+   * - template_generator XRST, XRSB
+     - 91 and 14 kohm
+     - the shunt's gate relies on rhigh falling faster than rppd with temperature and at
+       bcs (note 2.16)
 
 7 Layout of the core
 ====================
@@ -967,3 +1001,64 @@ stand-ins carry neither the splitter's nor the template generator's common mode,
 next calibration must drive them with the front end's own common-mode response for each
 sign, or hold the real splitter and template generator in the deck, and calibrate on
 both signs.
+
+9 Common mode of the core in the window
+=======================================
+
+9.1 Where the charge goes after the pulse
+-----------------------------------------
+In bench ``core`` at typical the held difference peaks at 185 mV 75 ps after the
+pulse and falls to 122 mV by the window's close, and then holds. With the template at
+rest the quad pairs split their current by drain voltage: 50 to 75 uA more leaves the
+higher x node through the quad, and the steering switch on that side, nearer its triode
+edge, delivers 23 to 35 uA less to it, so the integrator leaks with a time constant of
+about 0.5 ns over the window's second half. Both shares fall as the x common mode sits
+lower in the window (an ideal trim of the load gates by +20 mV took the held error from
+-17.6 to -8.4 %), but the stack has little room for it: with the quad sources near
+0.25 V and the loads' drains 0.24 V under vdd, x must stay within about 0.45 to 0.71 V
+at 1.2 V, less at 1.08 V. The x common mode also depends on the signal: with the
+stand-in pulse the strobe level is 70 to 111 mV lower than without it, for either sign.
+
+9.2 Three attempts at holding the common mode
+---------------------------------------------
+Each attempt was run on edited copies of the extracted core in bench ``core`` (one
+window from the operating point, or a run of windows where stated) at typical, slow_hot,
+slow_cold, fast_cold and fast_hot. The figures before any of them were drift 174, -2.8,
+-1.4, 389 and 146 mV and held error -17.2, -14.7, -8.6, -16.5 and -22.6 %.
+
+1. A sampled servo that moved the CMFB replica's set point by the x common mode after
+   each window (design review, section 6). After eight idle windows the drift was 75,
+   -54, -45, 252 and 68 mV, because the set point reaches the load current only
+   through the replica's 5 kohm drain resistor into the vcmr leg. In the review's own
+   build the integrator also started 40 to 226 mV away from its neutral point. Not built.
+2. The dummy gates' high level from an ideal source at min(vdd, lo_bias + D). With
+   D = 0.38 V the drift was -14.3, -12.1, -1.4, 20.7 and -7.3 mV and the held error
+   -10.0, -14.8, -8.6, -5.5 and -16.0 %, with held outputs within 4 % of before. The
+   drift moves 1.7 to 1.9 mV per mV of D, so D must hold within a few millivolts.
+3. The same level from a regulator in transistors (design review, section 7), with D
+   from a copy of the RF replica current through 26.5 um of rppd. The drift was 21.5,
+   -22.7, -19.7, -14.6 and -15.4 mV, the held error -10.4, -14.7, -8.6, -5.4 and
+   -15.8 %, ``headroom`` -1.5, -23.8, -10.4, -56.9 and -21.2 mV, and ``quad_hold``
+   0.42, 0.44, 0.01, 0.16 and 0.52 %. A copy of the PMOS reference current instead of
+   the RF replica put D 11 % higher at fast_cold than at fast_hot, because that mirror's
+   current follows vdd. The review found D's rppd spread (+83.9 mV of drift at ff,
+   1.32 V, -40 C with wcs passives) and the sink's mismatch (about 30 mV of D at one
+   sigma) too large, so it was not built.
+
+The rows ``window_drift``, ``held_charge``, ``headroom``, ``quad_hold`` (at the crossing)
+and ``offset_nominal`` stay open with the figures of the clean-clone run in the README.
+
+9.3 What a referred hold level must track
+-----------------------------------------
+The ideal source of attempt 2 was also run at six crossings, with D of 0.34, 0.38 and
+0.42 V. The D that nulls the drift is about 0.335 V at ss, 1.08 V, -40 C with bcs
+passives and at ff, 1.08 V, -40 C, 0.37 to 0.40 V at the cold corners at 1.32 V,
+0.38 to 0.39 V at 27 C and at ff, 1.08 V, 85 C, and 0.42 to 0.44 V at ff and ss, 1.32 V,
+85 C. So D must rise by about 0.4 mV/K and by about 30 mV from 1.08 to 1.32 V, and hold
+within a few millivolts of that under mismatch. No single I R does this, nor a plain
+replica of the dummy, whose gate voltage falls with temperature. The x common mode also
+moves with the signal itself by 70 to 111 mV (note 9.1), which a hold level cannot
+remove, so the 15 mV of the plan's common-mode budget, which assumed that only the
+replica's mismatch moves x, is not reached by either scheme. A reference of the form
+above (a constant part from a resistor ratio and a part proportional to absolute
+temperature), built from matched devices of about 150 um2, is the next step.

@@ -305,11 +305,16 @@ given below with the fix and the run that covers each.
        give held charge -22.6 %, window drift 146 mV and headroom -83 mV. The crossings
        record had run block benches only, so it listed the small template and missed
        the lost function.
-     - Not built yet. The output is to be traced stage by stage against typical and the
-       losing stages mended. Until then the row stands in the pending list.
+     - Traced stage by stage against typical. The template's taps came a quarter closer
+       together at fast_hot while its buffers kept their speed, so a shunt beside the
+       template generator's bias diode now takes 40 % of its current there and about
+       1 % elsewhere (design note 2.16). The template peaks at 451 mV and the pattern
+       bench gives 93.9 mV at fast_hot. The loss after the pulse is the quad's and the
+       steering switches' output conductance over the window's second half (note 9.1),
+       which finding G2 covers.
      - Every row of ``signoff/receiver.toml`` at fast_hot, ``integrated_output`` and
-       ``offset`` on the extracted core among them. The whole receiver's pattern bench
-       is to join ``make crossings``.
+       ``offset`` on the extracted core among them. ``make crossings`` runs the whole
+       receiver's pattern bench at six crossings (doc/crossings.rst).
    * - G2
      - serious
      - The x common mode in the window follows the hold levels of the dummies and the
@@ -319,10 +324,12 @@ given below with the fix and the run that covers each.
        150 ps after the pulse and falls to 127 mV by the strobe, while the x common
        mode climbs from 0.60 to 0.88 V, so 38 % of the correlation is lost after it is
        made.
-     - Not built yet. One of the schemes named in design note 7.6 (a dummy hold level
-       referred to lo_bias, a sampled common-mode servo on the loads, a quad reference
-       mirror at the replica's drain voltage) is to be chosen after a review of its
-       own.
+     - Two of the schemes named in design note 7.6 were worked out and reviewed, a
+       sampled common-mode servo (section 6) and a dummy hold level referred to
+       lo_bias (section 7), and neither was built, because each review showed the
+       drift missing its limit at several corners. The trials are design notes 9.1 to
+       9.3: the x common mode also moves with the signal by 70 to 111 mV, and a
+       referred hold level would need a reference that rises by about 0.4 mV/K.
      - Rows ``window_drift``, ``headroom``, ``held_charge``, ``quad_hold`` and
        ``offset_nominal`` at five corners, each in the pending list until met.
    * - G3
@@ -359,3 +366,234 @@ given below with the fix and the run that covers each.
        doc/step_control.rst, and the CPU time of one deck fell by 28 to 37 %. A
        clean-clone CI run at five corners took 28.5 minutes (commit bd1c316).
      - The README's CPU table and the wall time of the clean-clone run at five corners.
+
+6 Review of a sampled common-mode servo, not built
+==================================================
+
+The first scheme put forward for finding G2 was a sampled servo. Two 20 fF capacitors
+from x_p and x_n to a probe node, reset to vcm during the dump and sampled onto a held
+node after each window, fed a 5-transistor integrator whose output replaced vcm_ref at
+the CMFB amplifier's reference input, so that the replica loop's set point would move
+until the x common mode at the strobe equalled vcm. A reader who had no part in the
+design built it from transistors on a copy of the extracted integrator and ran it in the
+core bench's stand-ins over 16 to 24 symbols. The findings are given below. The scheme
+was not built, and the dummy hold level of section 7 was chosen instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix proposed
+     - Test proposed
+   * - S1
+     - serious
+     - The replica drain reaches the load current only through 5 kohm into the 31 kohm
+       vcmr leg, so at DC a set-point move of 156 to 354 mV moved vload by only 5 to
+       23 mV. The servo ran out of range with the drift at 73 mV (typical), 279 mV
+       (fast_cold) and 66 mV (fast_hot) after 8 idle windows.
+     - Inject the correction as a current into cm_rep and leave the set point at
+       vcm_ref.
+     - A DC sweep of the trim against the core load current in bench ``cmfb``; drift
+       after 16 idle windows in bench ``core``.
+   * - S2
+     - serious
+     - Below about 0.47 V of trim the CMFB amplifier's tail leaves saturation (0.09 to
+       0.12 V across it), the loop's sign reverses and the integrator latches at its
+       floor, at typical, fast_cold and fast_hot.
+     - As S1, or clamp the trim inside the amplifier's range.
+     - The tail's VDS margin at both ends of the trim range, bench ``cmfb``.
+   * - S3
+     - serious
+     - At the operating point a 5-transistor integrator sits at its mirror level, so the
+       trim starts 40 to 226 mV from vcm_ref. At slow_cold the first symbols gave drift
+       -181, -145 and -90 mV and x fell to 0.31 V in the window.
+     - Make zero error mean zero trim at every corner.
+     - The operating-point trim at every corner, bench ``core``; bench ``offset``.
+   * - S4
+     - serious
+     - The held node is never reset and keeps 0.7 of its last value, the sampling gain
+       is 0.16 to 0.26, and the replica loop settles in about 12 ns, so the servo takes
+       about 22 symbols to settle within 3 % and rang at slow_cold.
+     - Reset the held node in the dump and sample only after the window, or add a
+       latch.
+     - Drift on each of 16 idle windows, bench ``core``.
+   * - S5
+     - serious
+     - The first symbol is 2.1 to 6.5 % short of the settled ones, on top of the
+       template's own first-symbol deficit, so ``pattern_walk`` would read about 5 to
+       9 %. A warm-up preamble costs about 1,800 s of CPU a corner in the offset bench.
+     - A servo that starts neutral and settles in one or two symbols, or a scheme with
+       no state from symbol to symbol.
+     - Row ``pattern_walk``; bench ``offset``.
+   * - S6
+     - moderate
+     - The dump switches lift x by 15 to 27 mV as they open, and the probe's zero is
+       vcm, so a settled servo would read -20 to -35 mV of drift.
+     - Open the probe's reset switch after the dump switches.
+     - Drift after 16 idle windows, bench ``core``.
+   * - S7
+     - moderate
+     - With the stand-in pulse the strobe common mode is 70 to 111 mV lower than
+       without it, the same for both signs. A servo that settles on data leaves that
+       on an idle window.
+     - State which condition the servo nulls and report both.
+     - Drift with and without signal, bench ``core``.
+   * - S8
+     - moderate
+     - Nulling the drift deepens the dip in the window by about 30 mV (typical and
+       fast_hot).
+     - Aim at the in-window minimum, or pair with a vcm that follows the corner.
+     - Row ``headroom`` with the servo settled.
+   * - S9
+     - moderate
+     - The sense capacitors add 17 to 22 fF to each x node, about 6 % of held output,
+       with nothing gained at the slow corners.
+     - Smaller sense node, or sense the charge returned through the vcm gates.
+     - Row ``x_capacitance``; row ``integrated_output`` at slow_hot.
+   * - S10
+     - moderate
+     - At slow_cold the sampling switches' nmos halves are off at the vcm level, so the
+       transfer needs the whole 1.8 ns hold.
+     - Wider pmos halves with dummies, or bootstrapped gates.
+     - Probe-to-held residual at the dump, bench ``core`` at slow_cold.
+   * - S11
+     - minor
+     - The integrator's input pair offset, about 2.9 mV at one sigma, is about 13 mV on
+       x at 3 sigma.
+     - Auto-zero, or a buffer ahead of the integrator.
+     - x common mode at the strobe under mismatch, bench ``offset``.
+   * - S12
+     - minor
+     - The integrator's DC leak pulls vcm_ref by 3 to 7.5 mV.
+     - Tie the leak to a buffered node.
+     - The vcm spread over the pattern, bench ``pattern``.
+   * - S13
+     - minor
+     - The two switches overlap at the dump's end and partly reset the held node.
+     - Non-overlapping phases.
+     - As S4.
+
+Where the servo had range it worked (with signal at typical the drift fell from 85 to
+about 9 mV), its power was about 50 uW and its switches reached x only as common mode. A
+separate trial with the same structure (an integrator of 25 uA tail into 2 pF with
+1 Mohm to vcm_ref, and the probe's reset delayed past the dump switches) settled at
+drifts of 75, -54, -45, 252 and 68 mV at typical, slow_hot, slow_cold, fast_cold and
+fast_hot after 8 idle windows, in agreement with findings S1 and S3.
+
+7 Review of a dummy hold level referred to lo_bias, not built
+=============================================================
+
+The second scheme for finding G2 drives the dummy gates' high level vh from a small
+regulator in the multiplier instead of from vdd. A copy of the RF replica sinks about
+55 uA through 26.5 um of rppd from vh to a node n1, a 5-transistor amplifier holds n1 at
+lo_bias through an 80/0.13 um pmos pass device, and a 20 pF gate capacitor on vh supplies
+the dummy gates' charge at each window end. Where lo_bias + 0.40 V is above vdd (the slow
+corners) the pass device is fully on. A second reader who had no part in the design
+worked the cases below on edited copies of the extracted netlist, in ten runs. The scheme
+was not built, and design note 9.2 gives the trials behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 40 25 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix proposed
+     - Test proposed
+   * - T1
+     - serious
+     - The trial misses ``window_drift`` at four corners: +21.5, -22.7, -19.7, -14.6
+       and -15.4 mV at typical, slow_hot, slow_cold, fast_cold and fast_hot, and +19.6,
+       -19.0 and -20.2 mV at typical, slow_hot and fast_cold after nine windows. The slow
+       corners sit near -20 mV with vh at vdd and typical near +20 mV, so no single
+       offset centres both.
+     - None by the offset alone.
+     - Drift in the steady state at five corners, bench ``core``.
+   * - T2
+     - serious
+     - The offset is I R across rppd, which spreads by about 10 % at bcs and wcs, and the
+       drift moves 1.2 to 1.8 mV per mV of offset. At ff, 1.32 V, -40 C with wcs
+       passives the offset rose to 448 mV and the drift to +83.9 mV. At ss, 1.08 V,
+       85 C with bcs passives the regulator starts to act and the drift was -58.6 mV,
+       with the held output down from 87.6 to 67.1 mV.
+     - Take most of the lift from device replicas (a dummy replica at a scaled RF
+       replica current) and only tens of millivolts from a resistor, or trim it.
+     - Drift and held output at both crossings, bench ``core``.
+   * - T3
+     - serious
+     - The 5/0.13 um sink copy mismatches its replica by about 7.6 % at one sigma, so
+       the offset spreads by about 30 mV and the drift by 35 to 55 mV at one sigma,
+       beside about 3 mV of amplifier offset (hand estimate from the kit's mismatch
+       parameters).
+     - A sink and reference of about 150 um2 each, apart from the RF replica, with the
+       replica-based offset of T2.
+     - Drift under 50 mismatch samples at typical and fast_cold, bench ``core``.
+   * - T4
+     - moderate
+     - At the slow corners vh sits 4 to 6 mV under vdd and dips by about 25 mV at each
+       window end, and the drift is -22.7 and -19.7 mV against -2.8 and -1.4 mV with an
+       ideal source.
+     - A pass device two to three times wider, then measure again.
+     - Drift at slow_hot and slow_cold, bench ``core``.
+   * - T5
+     - moderate
+     - The regulator's phase margin is 38.5, 32 and 45.5 degrees at typical, fast_cold
+       and fast_hot (unity gain at 44 to 72 MHz), lo_bias dips 11 to 14 mV in the window
+       and turns the amplifier the wrong way for the first nanosecond, and vh is back
+       within a millivolt only about 1 ns before the next window.
+     - Compensation at the pass gate for 60 degrees, more amplifier current, and a 10 to
+       20 ns low-pass on the amplifier's lo_bias input.
+     - Loop gain of the regulator at five corners; vh settled within 1 mV by 5 ns after
+       the window.
+   * - T6
+     - moderate
+     - Bench ``core`` measures the first window from the operating point, where vh is
+       2 to 3 mV higher than in the steady state.
+     - Idle windows before the measurement.
+     - As T1.
+   * - T7
+     - minor
+     - The amplifier's tail keeps only 27 mV over its VDSAT at fast_hot.
+     - A 32/1 um tail.
+     - Row ``headroom`` with the regulator's devices listed.
+   * - T8
+     - minor
+     - After a supply step from 1.32 to 1.08 V, vh stays 140 mV above vdd for about
+       40 ns, discharged only by the sink. The ramp from 0 V and the steps up are clean,
+       and no state can hold the pass device off.
+     - None needed for the specification, which sets no supply step.
+     - Bench ``startup``.
+   * - T9
+     - minor
+     - At ff, 1.32 V, -40 C with wcs passives ``quad_hold`` reads 2.76 % (3.09 % today),
+       because the hold bench forces x to 0.5 V and the quad conducts from its source
+       side with x as source (inferred).
+     - Not covered by this scheme.
+     - ``quad_hold`` at that crossing.
+   * - T10
+     - minor
+     - ``held_charge`` reads -5.4 to -15.8 % and ``headroom`` -1.5 to -56.9 mV with the
+       regulator, so both rows stay open (fast_cold's headroom is 7 mV worse).
+     - None in this scheme.
+     - Rows ``held_charge`` and ``headroom``.
+   * - T11
+     - minor
+     - Each window end draws about 0.5 pC from vh (a 25 mV step on 20 pF), not 1.5 pC.
+       The supply current changes by +0.10, +0.15 and -0.05 mA at typical, slow_hot
+       and fast_cold.
+     - Correct the scheme's figures.
+     - The ``power`` row.
+   * - T12
+     - minor
+     - A 10 um long gate capacitor has a channel time constant near 0.3 ns against a
+       0.15 ns hold edge, and vh carries milliamperes for that edge.
+     - Short gate fingers placed at the driver.
+     - The extracted vh net in bench ``core``.
+
+The reader found the loop's polarity, its start-up, the headroom of the sink, mirror and
+pass device at 1.08 V, and the power sound. Mismatch was estimated by hand and not
+simulated, and the pattern, offset and cmfb benches were not run with the regulator.

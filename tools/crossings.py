@@ -1,5 +1,5 @@
 # ==============================================================================
-# crossings.py    Block benches at the corner crossings, into doc/crossings.rst
+# crossings.py    Receiver benches at the corner crossings, into doc/crossings.rst
 # ==============================================================================
 
 import subprocess
@@ -13,9 +13,12 @@ OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
 CROSSINGS = {
-    "fast_hot_low": "ff, 1.08 V, 85 C, bcs passives and HBTs",
     "slow_cold_bcs": "ss, 1.08 V, -40 C, bcs passives and HBTs",
     "fast_cold_wcs": "ff, 1.32 V, -40 C, wcs passives and HBTs",
+    "slow_hot_high": "ss, 1.32 V, 85 C, wcs passives and HBTs",
+    "slow_cold_high": "ss, 1.32 V, -40 C, wcs passives and HBTs",
+    "fast_hot_high": "ff, 1.32 V, 85 C, bcs passives and HBTs",
+    "fast_cold_low": "ff, 1.08 V, -40 C, bcs passives and HBTs",
 }
 BENCHES = {
     "frontend": "lna, transformer, splitter",
@@ -26,7 +29,10 @@ BENCHES = {
     "cmfb": "multiplier, integrator",
     "hold": "multiplier, integrator",
     "headroom": "template_generator, multiplier, integrator",
+    "pattern": "the whole receiver",
 }
+PATTERN_FIGURES = ("output_min_mv", "rf_peak_mv", "template_peak_mv", "alignment_ps", "walk_pct",
+                   "sign_asymmetry_pct", "carry_mv", "power_mw")
 
 
 def simulate(bench, corner):
@@ -41,7 +47,14 @@ def simulate(bench, corner):
             cells = [cell.strip() for cell in line.strip("|").split("|")]
             if len(cells) == 8:
                 rows.append(cells)
-    return bench, corner, done.returncode, rows
+    figures = {}
+    log = folder / "spec" / bench / corner / "command.log"
+    if log.exists():
+        for line in log.read_text().splitlines():
+            name, equals, value = line.partition(" = ")
+            if equals and name in PATTERN_FIGURES:
+                figures[name] = value.strip()
+    return bench, corner, done.returncode, rows, figures
 
 
 def rst(results):
@@ -52,8 +65,9 @@ def rst(results):
         "",
         ".. This file is written by tools/crossings.py (make crossings); do not edit it.",
         "",
-        "Each block's shortest benches were run once, without mismatch, at the crossings of",
-        "the corners that the specification's ranges allow, with",
+        "Each block's shortest benches and the whole receiver's pattern bench were run once,",
+        "without mismatch, at the crossings of the corners that the specification's ranges",
+        "allow, with",
         f"``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``. The multiplier and",
         "integrator are simulated from their extraction (``make pex``) and the other blocks",
         "from their schematics. The crossings are listed below.",
@@ -64,13 +78,20 @@ def rst(results):
               ".. list-table::", "   :header-rows: 1", "   :widths: 12 14 40 14 12 8 20", "",
               "   * - Bench", "     - Crossing", "     - Row", "     - Limit", "     - Figure",
               "     - Unit", "     - Status"]
-    for bench, corner, code, rows in results:
+    for bench, corner, code, rows, _ in results:
         if not rows:
             lines += [f"   * - {bench}", f"     - {corner}", "     - no row was judged",
                       "     -", "     -", "     -", f"     - run failed (exit {code})"]
         for row, limit, worst, unit, _, _, _, status in rows:
             lines += [f"   * - {bench}", f"     - {corner}", f"     - {row}", f"     - {limit}",
                       f"     - {worst}", f"     - {unit}", f"     - {status}"]
+    patterns = [(corner, figures) for bench, corner, _, _, figures in results if bench == "pattern"]
+    lines += ["", "The pattern bench prints the figures below at each crossing (output_min_mv is the",
+              "smallest output times the sent sign over the 16 symbols, against 80 mV).", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Crossing"]
+    lines += [f"     - {name}" for name in PATTERN_FIGURES]
+    for corner, figures in patterns:
+        lines += [f"   * - {corner}"] + [f"     - {figures.get(name, 'not printed')}" for name in PATTERN_FIGURES]
     lines += ["", "The blocks of each bench are listed below.", ""]
     lines += [f"* ``{bench}``: {cells}" for bench, cells in BENCHES.items()]
     return "\n".join(lines) + "\n"
@@ -82,7 +103,7 @@ def main():
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
     DOC.write_text(rst(results))
-    failed = [f"{bench} at {corner}" for bench, corner, code, rows in results if not rows]
+    failed = [f"{bench} at {corner}" for bench, corner, code, rows, _ in results if not rows]
     print(f"wrote {DOC.relative_to(ROOT)}; {len(results) - len(failed)} of {len(results)} runs judged rows")
     if failed:
         sys.exit("no rows from: " + ", ".join(failed))

@@ -130,7 +130,7 @@ The main commands are listed below.
 make pattern     # the 16-symbol pattern bench at typical, printing each symbol's output
 make layout      # the drawn cells into build/gds/, and their LVS netlists into build/lvs/
 make pex         # their extraction, each device's fingers merged, into build/pex/
-make crossings   # the block benches at the corner crossings, into doc/crossings.rst
+make crossings   # block benches and the whole-receiver pattern at the crossings, into doc/crossings.rst
 make model-test  # the behavioural model's testbench and its harness checks in Icarus
 make linearity   # 1 dB compression of the transistors, into doc/linearity.csv and doc/compression.csv
 make ber         # the model's bit error rate against input Eb/N0, into doc/ber.csv and doc/ber.png
