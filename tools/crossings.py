@@ -8,6 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from results_table import rows_of  # noqa: E402
 CONFIG = "crossings/receiver.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
@@ -31,6 +33,11 @@ BENCHES = {
     "headroom": "template_generator, multiplier, integrator",
     "pattern": "the whole receiver",
 }
+# Two rows can share one description (function_typical and integrated_output), so each
+# description keeps, in the configuration's order, whether its rows are set at typical only.
+TYPICAL_ONLY = {}
+for entry in rows_of("signoff/receiver.toml"):
+    TYPICAL_ONLY.setdefault(entry["about"], []).append(entry.get("corners") == ["typical"])
 PATTERN_FIGURES = ("output_min_mv", "rf_peak_mv", "template_peak_mv", "alignment_ps", "walk_pct",
                    "sign_asymmetry_pct", "carry_mv", "power_mw")
 
@@ -40,6 +47,11 @@ def simulate(bench, corner):
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
                            "-j", "1", "--out", str(folder)],
                           cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return collect(bench, corner, done.returncode)
+
+
+def collect(bench, corner, code):
+    folder = OUT / f"{bench}.{corner}"
     table = folder / "spec" / "table.md"
     rows = []
     if table.exists():
@@ -54,7 +66,7 @@ def simulate(bench, corner):
             name, equals, value = line.partition(" = ")
             if equals and name in PATTERN_FIGURES:
                 figures[name] = value.strip()
-    return bench, corner, done.returncode, rows, figures
+    return bench, corner, code, rows, figures
 
 
 def rst(results):
@@ -74,7 +86,9 @@ def rst(results):
         "",
     ]
     lines += [f"* ``{name}``: {text}" for name, text in CROSSINGS.items()]
-    lines += ["", "Every row that the benches judge is given below, failures too.", "",
+    lines += ["", "Every row that the benches judge is given below, failures too. signoff judges the",
+              "rows that the specification sets at typical only (power among them) at a crossing",
+              "too, against the same limit, and they are marked as not set there.", "",
               ".. list-table::", "   :header-rows: 1", "   :widths: 12 14 40 14 12 8 20", "",
               "   * - Bench", "     - Crossing", "     - Row", "     - Limit", "     - Figure",
               "     - Unit", "     - Status"]
@@ -82,7 +96,12 @@ def rst(results):
         if not rows:
             lines += [f"   * - {bench}", f"     - {corner}", "     - no row was judged",
                       "     -", "     -", "     -", f"     - run failed (exit {code})"]
+        seen = {}
         for row, limit, worst, unit, _, _, _, status in rows:
+            index = seen[row] = seen.get(row, -1) + 1
+            flags = TYPICAL_ONLY.get(row, [])
+            if index < len(flags) and flags[index]:
+                status = "not set here (typical only)"
             lines += [f"   * - {bench}", f"     - {corner}", f"     - {row}", f"     - {limit}",
                       f"     - {worst}", f"     - {unit}", f"     - {status}"]
     patterns = [(corner, figures) for bench, corner, _, _, figures in results if bench == "pattern"]
