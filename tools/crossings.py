@@ -69,7 +69,16 @@ def collect(bench, corner, code):
     return bench, corner, code, rows, figures
 
 
-def rst(results):
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode:
+        return "a tree outside git"
+    return f"commit {head.stdout.strip()}" + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def rst(results, source):
     lines = [
         "=====================",
         "Receiver at crossings",
@@ -82,7 +91,8 @@ def rst(results):
         "allow, with",
         f"``signoff sim {CONFIG} BENCH --corner CROSSING --samples 0``. The multiplier and",
         "integrator are simulated from their extraction (``make pex``) and the other blocks",
-        "from their schematics. The crossings are listed below.",
+        f"from their schematics. These figures come from {source}. The crossings are listed",
+        "below.",
         "",
     ]
     lines += [f"* ``{name}``: {text}" for name, text in CROSSINGS.items()]
@@ -117,11 +127,12 @@ def rst(results):
 
 
 def main():
+    source = commit()
     jobs = [(bench, corner) for bench in BENCHES for corner in CROSSINGS]
     workers = int(sys.argv[1]) if len(sys.argv) > 1 else 4
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(lambda job: simulate(*job), jobs))
-    DOC.write_text(rst(results))
+    DOC.write_text(rst(results, source))
     failed = [f"{bench} at {corner}" for bench, corner, code, rows, _ in results if not rows]
     print(f"wrote {DOC.relative_to(ROOT)}; {len(results) - len(failed)} of {len(results)} runs judged rows")
     if failed:
