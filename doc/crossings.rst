@@ -9,7 +9,8 @@ without mismatch, at the crossings of the corners that the specification's range
 allow, with
 ``signoff sim crossings/receiver.toml BENCH --corner CROSSING --samples 0``. The multiplier and
 integrator are simulated from their extraction (``make pex``) and the other blocks
-from their schematics. The crossings are listed below.
+from their schematics. These figures come from commit 3124850. The crossings are listed
+below.
 
 * ``slow_cold_bcs``: ss, 1.08 V, -40 C, bcs passives and HBTs
 * ``fast_cold_wcs``: ff, 1.32 V, -40 C, wcs passives and HBTs

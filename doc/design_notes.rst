@@ -602,6 +602,30 @@ falls to 69 mV by the window's end and to 52 mV at the strobe, while out_n dips 
 0.33 V against 0.38 V in sample 1. The integrator loses the charge (rows
 ``held_charge`` and ``headroom``), so alignment cannot meet this row.
 
+4.11 Output at fast_hot traced by stage
+---------------------------------------
+At fast_hot the whole receiver held 47.4 mV against 115 mV at typical (bench
+``pattern``). The stages were compared with typical as listed below.
+
+* The RF peak at the quad sources was 215.6 mV against 208.7 mV at typical (pattern
+  probe), so the front end and splitter lose nothing.
+* The template at the quad gates peaked at 274 mV against 509 mV (pattern probe), for
+  the cause of note 2.16.
+* With the same stand-in pulse and template, the drawn core delivers 31.0 fC at fast_hot
+  against 43.2 fC at typical (bench ``core``), because the RF devices work near triode
+  with the quad sources at 0.21 to 0.23 V, and their transconductance falls with the
+  mobility at 85 C (30.6 fC at slow_hot).
+* The correlation charge follows the template's amplitude almost in proportion: a
+  stand-in template of 0.20, 0.31 and 0.45 V gave 20.7, 31.0 and 41.1 fC at fast_hot
+  (29.7, 43.2 and 55.0 fC at typical).
+* The held difference then falls over the window's second half, from 119 to 83 mV at
+  fast_hot and from 185 to 122 mV at typical (bench ``core``), as note 9.1 explains.
+
+The template was the stage to mend. With the shunt of note 2.16 the template at the quad
+gates peaks at 436 mV and the whole receiver holds 93.9 mV at fast_hot (the clean-clone
+run named in the README), with 103.9 mV on its first, positive symbol and a sign
+asymmetry of 10.3 %.
+
 5 Departures from the plan
 ==========================
 

@@ -305,7 +305,7 @@ given below with the fix and the run that covers each.
        give held charge -22.6 %, window drift 146 mV and headroom -83 mV. The crossings
        record had run block benches only, so it listed the small template and missed
        the lost function.
-     - Traced stage by stage against typical. The template's taps came a quarter closer
+     - Traced stage by stage against typical (design note 4.11). The template's taps came a quarter closer
        together at fast_hot while its buffers kept their speed, so a shunt beside the
        template generator's bias diode now takes 40 % of its current there and about
        1 % elsewhere (design note 2.16). The template peaks at 451 mV and the pattern

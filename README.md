@@ -39,7 +39,7 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit bd1c316 on
+Every figure below was made by `.ci/run` on a clean clone of commit e07cd0b on
 2026-12-21, at the five corners of the lock. In every bench of the receiver the multiplier and integrator are simulated from
 their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
 marks a row `schematic` where any block of its bench comes from a schematic, and
@@ -48,10 +48,12 @@ judged on Magic's extraction of each cell, marked `layout`. The row model_agreem
 compares the behavioural model with the transistors at each corner.
 The margin is the distance of the worst figure from the nearest limit, negative where
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
-That run ended `SIGNOFF PASS` for the multiplier and the integrator and `SIGNOFF OPEN`
-for the receiver, with every failure on the pending list, and both planted faults of the
-receiver caught. The later commits change only the documents and the pending list's
-wording. The tables are written by
+That run ended `SIGNOFF PASS` for the multiplier and the integrator. The receiver's
+sign-off failed only because two rows on the pending list, offset_nominal and
+template_peak_mismatch, were met at every corner; every other failure was on the list
+and both planted faults of the receiver were caught. The next commit removed the two
+rows, and the later commits change only the documents, the crossings record and the
+pending list's wording. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
@@ -66,14 +68,14 @@ The locked rows of the specification are listed below.
 | noise_figure | <= 6 | dB | 3.8 | 5.04 | 3.51 | 2.88 | 4.06 | 0.96 | schematic |
 | noise_figure_average | <= 4.5 | dB | 3.41 |  |  |  |  | 1.09 | schematic |
 | lna_stability | >= 1 |  | 1.16 | 1.07 | 1.2 | 1.17 | 1.13 | 0.0741 | schematic |
-| function_typical | >= 80 | mV | 115 |  |  |  |  | 34.9 | schematic |
-| integrated_output | >= 80 | mV | 115 | 89.7 | 130 | 141 | 47.4 | -32.6 | schematic |
-| carry | <= 4 | mV | 0.241 | 0.252 | 0.268 | 0.217 | 0.179 | 3.73 | schematic |
-| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.133 to 0.144 | -0.18 to 0.17 | -0.176 to 0.164 | -0.1 to 0.127 | -0.281 to 0.312 | 0.188 | schematic |
-| power | <= 24 | mW | 23.1 |  |  |  |  | 0.89 | schematic |
+| function_typical | >= 80 | mV | 115 |  |  |  |  | 35 | schematic |
+| integrated_output | >= 80 | mV | 115 | 89.7 | 131 | 140 | 93.9 | 9.66 | schematic |
+| carry | <= 4 | mV | 0.241 | 0.252 | 0.268 | 0.217 | 0.177 | 3.73 | schematic |
+| offset | >= -0.5 and <= 0.5 (3sigma) |  | -0.1 to 0.112 | -0.157 to 0.143 | -0.12 to 0.105 | -0.0702 to 0.0956 | -0.125 to 0.129 | 0.343 | schematic |
+| power | <= 24 | mW | 23.1 |  |  |  |  | 0.877 | schematic |
 | cmfb_phase_margin | >= 45 | deg | 56.4 | 59.1 | 60.6 | 56.3 | 51.4 | 6.39 | configured |
 | startup | <= 1000 | ns | 68.7 | 77.8 | 151 | 59.6 | 50.5 | 849 | schematic |
-| model_agreement | >= -10 and <= 10 | % | 10.4 | -0.296 | 1.02 | -1.64 | -7.69 | -0.351 | schematic |
+| model_agreement | >= -10 and <= 10 | % | 10.2 | -0.421 | 1.17 | -1.51 | 6.98 | -0.245 | schematic |
 
 The rows below are the project's own, one for each bound that a design review put on a
 block.
@@ -82,22 +84,22 @@ block.
 |---|---|---|---:|---:|---:|---:|---:|---:|---|
 | quad_mismatch | <= 1.5 (sigma) | % | 1.07 | 0.931 | 1.32 | 1.28 | 0.941 | 0.179 | configured |
 | load_mismatch | <= 0.5 (sigma) | % | 0.215 | 0.203 | 0.218 | 0.221 | 0.208 | 0.279 | configured |
-| headroom | >= 50 | mV | -64.7 | -27.1 | -11.9 | -49.8 | -83.3 | -133 | schematic |
-| template_peak | >= 300 | mV | 535 | 371 | 464 | 597 | 296 | -3.74 | schematic |
-| template_common_mode | <= 20 | mV | 15.4 | 6.82 | 18.4 | 36.6 | 39.1 | -19.1 | schematic |
+| headroom | >= 50 | mV | -64.7 | -27.1 | -6.17 | -49.8 | -83.3 | -133 | schematic |
+| template_peak | >= 300 | mV | 535 | 370 | 458 | 596 | 451 | 70.1 | schematic |
+| template_common_mode | <= 20 | mV | 15.4 | 6.81 | 17.6 | 36.5 | 28.3 | -16.5 | schematic |
 | held_charge | >= -5 and <= 5 | % | -17.2 | -14.7 | -8.56 | -16.5 | -22.6 | -17.6 | configured |
 | x_capacitance | <= 350 | fF | 289 | 293 | 295 | 287 | 288 | 55.2 | configured |
 | window_drift | >= -15 and <= 15 | mV | 174 | -2.79 | -1.43 | 389 | 146 | -374 | configured |
 | quad_hold | <= 1 | % | 0.477 | 0.443 | 0.0142 | 0.224 | 0.609 | 0.391 | configured |
 | vcm_phase_margin | >= 45 | deg | 91.4 | 94.1 | 91.2 | 90.1 | 92.3 | 45.1 | configured |
-| pattern_walk | <= 3 | % | 2.88 | 1 | 1.32 | 3.19 | 2.23 | -0.187 | schematic |
-| startup_symbol | >= -2 and <= 2 | % | 3 | 2.59 | 0.65 | 2.98 | 1.02 | -0.999 | schematic |
-| offset_nominal | >= 80 | mV | 96.8 to 134 | 72.8 to 98.6 | 83 to 145 | 118 to 174 | 36.5 to 69.8 | -43.5 | schematic |
-| alignment_skew | <= 5 | ps | 1.57 | 1.29 | 0.946 | 1.36 | 0.935 | 3.43 | schematic |
-| template_peak_mismatch | >= 300 | mV | 478 to 550 | 269 to 420 | 362 to 502 | 574 to 604 | 194 to 345 | -106 | schematic |
-| template_lead_spread | <= 3 (sigma) | ps | 2.72 | 4.26 | 3.16 | 1.78 | 3.79 | -1.26 | schematic |
-| template_trail_spread | <= 3 (sigma) | ps | 2.98 | 5.58 | 4.62 | 2.27 | 4.65 | -2.58 | schematic |
-| template_width_spread | <= 3 (sigma) | ps | 4.01 | 7.05 | 5.83 | 2.86 | 6.29 | -4.05 | schematic |
+| pattern_walk | <= 3 | % | 2.93 | 0.997 | 1.05 | 3.2 | 2.8 | -0.205 | schematic |
+| startup_symbol | >= -2 and <= 2 | % | 2.87 | 2.58 | 0.769 | 3.11 | 2.81 | -1.11 | schematic |
+| offset_nominal | >= 80 | mV | 105 to 135 | 80.4 to 99 | 104 to 146 | 123 to 172 | 90 to 113 | 0.373 | schematic |
+| alignment_skew | <= 5 | ps | 1.6 | 1.29 | 0.954 | 1.37 | 1.25 | 3.4 | schematic |
+| template_peak_mismatch | >= 300 | mV | 497 to 548 | 301 to 418 | 376 to 492 | 582 to 606 | 421 to 465 | 0.637 | schematic |
+| template_lead_spread | <= 3 (sigma) | ps | 2.39 | 4.16 | 3.35 | 1.53 | 2.8 | -1.16 | schematic |
+| template_trail_spread | <= 3 (sigma) | ps | 2.87 | 5.69 | 4.28 | 1.81 | 4.19 | -2.69 | schematic |
+| template_width_spread | <= 3 (sigma) | ps | 2.78 | 5.4 | 4.28 | 1.91 | 3.59 | -2.4 | schematic |
 
 The drawn cells are judged in configurations of kind analog, each with one row on a
 short bench of its own, on the extracted layout.
@@ -183,26 +185,26 @@ The benches, what they run and the figures they print are listed below.
 The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset, template and mismatch benches' figures cover
-their 20 samples at every corner. The whole CI run took 28.5 minutes of wall time on
-8 cores (1712 s), with nothing else running. The design review's clean-clone run had
+their 20 samples at every corner. The whole CI run took 19.3 minutes of wall time on
+8 cores (1156 s), with nothing else running. The design review's clean-clone run had
 taken 33 minutes at four corners before the step control of doc/step_control.rst.
 
 | bench | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---:|---:|---:|---:|---:|
 | cmfb | 1 | 1 | 1 | 1 | 1 |
-| core | 15 | 9 | 10 | 12 | 14 |
-| frontend | 1 | 1 | 1 | 1 | 1 |
-| headroom | 29 | 25 | 37 | 26 | 40 |
+| core | 7 | 7 | 7 | 7 | 7 |
+| frontend | 1 | 1 | 1 | 1 | 0 |
+| headroom | 18 | 18 | 19 | 22 | 20 |
 | hold | 0 | 0 | 0 | 0 | 0 |
-| mismatch | 4 | 4 | 4 | 4 | 2 |
-| model | 119 | 95 | 104 | 120 | 103 |
-| noise | 1 | 1 | 1 | 1 | 0 |
-| offset | 732 | 741 | 794 | 806 | 731 |
-| pattern | 175 | 189 | 198 | 163 | 166 |
-| polarity | 15 | 23 | 16 | 20 | 14 |
+| mismatch | 3 | 4 | 3 | 3 | 2 |
+| model | 86 | 92 | 85 | 96 | 76 |
+| noise | 0 | 1 | 0 | 0 | 0 |
+| offset | 457 | 475 | 511 | 451 | 427 |
+| pattern | 115 | 122 | 120 | 110 | 109 |
+| polarity | 11 | 11 | 11 | 13 | 12 |
 | stability | 0 | 0 | 0 | 0 | 0 |
-| startup | 465 | 437 | 417 | 515 | 460 |
-| template | 673 | 812 | 699 | 655 | 737 |
+| startup | 331 | 298 | 298 | 360 | 310 |
+| template | 478 | 494 | 548 | 459 | 446 |
 
 ## 5 Behavioural model
 
