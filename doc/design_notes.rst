@@ -1057,7 +1057,7 @@ slow_cold, fast_cold and fast_hot. The figures before any of them were drift 174
    build the integrator also started 40 to 226 mV away from its neutral point. Not built.
 2. The dummy gates' high level from an ideal source at min(vdd, lo_bias + D). With
    D = 0.38 V the drift was -14.3, -12.1, -1.4, 20.7 and -7.3 mV and the held error
-   -10.0, -14.8, -8.6, -5.5 and -16.0 %, with held outputs within 4 % of before. The
+   -10.0, -14.8, -8.6, -5.5 and -16.0 %, with held outputs within 6 % of before. The
    drift moves 1.7 to 1.9 mV per mV of D, so D must hold within a few millivolts.
 3. The same level from a regulator in transistors (design review, section 7), with D
    from a copy of the RF replica current through 26.5 um of rppd. The drift was 21.5,
@@ -1069,16 +1069,18 @@ slow_cold, fast_cold and fast_hot. The figures before any of them were drift 174
    1.32 V, -40 C with wcs passives) and the sink's mismatch (about 30 mV of D at one
    sigma) too large, so it was not built.
 
-The rows ``window_drift``, ``held_charge``, ``headroom``, ``quad_hold`` (at the crossing)
-and ``offset_nominal`` stay open with the figures of the clean-clone run in the README.
+The rows ``window_drift``, ``held_charge`` and ``headroom``, and ``quad_hold`` at the
+crossings, stay open with the figures of the clean-clone run in the README.
+``offset_nominal`` is met at every corner since the template change of note 2.16 (80.4 mV
+in the worst sample at slow_hot).
 
 9.3 What a referred hold level must track
 -----------------------------------------
 The ideal source of attempt 2 was also run at six crossings, with D of 0.34, 0.38 and
-0.42 V. The D that nulls the drift is about 0.335 V at ss, 1.08 V, -40 C with bcs
+0.42 V. The D that nulls the drift is about 0.33 V at ss, 1.08 V, -40 C with bcs
 passives and at ff, 1.08 V, -40 C, 0.37 to 0.40 V at the cold corners at 1.32 V,
 0.38 to 0.39 V at 27 C and at ff, 1.08 V, 85 C, and 0.42 to 0.44 V at ff and ss, 1.32 V,
-85 C. So D must rise by about 0.4 mV/K and by about 30 mV from 1.08 to 1.32 V, and hold
+85 C. So D must rise by about 0.4 mV/K and by 40 to 70 mV from 1.08 to 1.32 V, and hold
 within a few millivolts of that under mismatch. No single I R does this, nor a plain
 replica of the dummy, whose gate voltage falls with temperature. The x common mode also
 moves with the signal itself by 70 to 111 mV (note 9.1), which a hold level cannot

@@ -331,7 +331,9 @@ given below with the fix and the run that covers each.
        9.3: the x common mode also moves with the signal by 70 to 111 mV, and a
        referred hold level would need a reference that rises by about 0.4 mV/K.
      - Rows ``window_drift``, ``headroom``, ``held_charge``, ``quad_hold`` and
-       ``offset_nominal`` at five corners, each in the pending list until met.
+       ``offset_nominal`` at five corners and at the crossings, each in the pending list
+       until met. ``offset_nominal`` is met at five corners since the template change of
+       design note 2.16.
    * - G3
      - serious
      - ``model_agreement`` read 10.5 % at typical against 10 %. The model's single-pole
@@ -479,7 +481,7 @@ was not built, and the dummy hold level of section 7 was chosen instead.
 Where the servo had range it worked (with signal at typical the drift fell from 85 to
 about 9 mV), its power was about 50 uW and its switches reached x only as common mode. A
 separate trial with the same structure (an integrator of 25 uA tail into 2 pF with
-1 Mohm to vcm_ref, and the probe's reset delayed past the dump switches) settled at
+1 Mohm to vcm_ref, and the probe's reset delayed past the dump switches) read
 drifts of 75, -54, -45, 252 and 68 mV at typical, slow_hot, slow_cold, fast_cold and
 fast_hot after 8 idle windows, in agreement with findings S1 and S3.
 

@@ -50,10 +50,11 @@ The margin is the distance of the worst figure from the nearest limit, negative 
 the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
 That run ended `SIGNOFF PASS` for the multiplier and the integrator. The receiver's
 sign-off failed only because two rows on the pending list, offset_nominal and
-template_peak_mismatch, were met at every corner; every other failure was on the list
-and both planted faults of the receiver were caught. The next commit removed the two
-rows, and the later commits change only the documents, the crossings record and the
-pending list's wording. The tables are written by
+template_peak_mismatch, were met at every corner. The next commit removed the two rows,
+and a clean-clone run of commit d11df40 with an empty HOME then ended `SIGNOFF OPEN` for
+the receiver, with every failure on the pending list and both planted faults caught,
+and gave tables identical to those below in 17.6 minutes. The later commits change only
+the documents. The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
