@@ -123,7 +123,7 @@ XMD vss   ibias vss vss sg13_lv_nmos w=4u  l=4u   ng=1 as=1.36p ad=1.36p ps=8.68
 * where the threshold is low. Their gate comes from rhigh over rppd, and rhigh
 * falls faster with temperature and at bcs, which lifts the gate when hot.
 * Elsewhere the shunt takes about 1 % of ibias, and nothing at slow_cold.
-XRST  vdd        shunt_gate vss rhigh w=1u l=67u                          $ 100 kohm, 10 uA from the supply
+XRST  vdd        shunt_gate vss rhigh w=1u l=67u                          $ 91 kohm, 10 uA from the supply
 XRSB  shunt_gate vss        vss rppd  w=1u l=54u                          $ 0.15 V at typical, 0.18 V at fast_hot
 XMBS  ibias ibias shunt vss sg13_lv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   $ twice XMB's width, 40 % of ibias at fast_hot
 XMW0  shunt shunt_gate vss vss template_nmos w=150u                       $ four devices average the kit's per-device length draw

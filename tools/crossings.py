@@ -9,19 +9,23 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from results_table import rows_of  # noqa: E402
+from results_table import corners_of, entries_of, rows_of  # noqa: E402
 CONFIG = "crossings/receiver.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
 
-CROSSINGS = {
-    "slow_cold_bcs": "ss, 1.08 V, -40 C, bcs passives and HBTs",
-    "fast_cold_wcs": "ff, 1.32 V, -40 C, wcs passives and HBTs",
-    "slow_hot_high": "ss, 1.32 V, 85 C, wcs passives and HBTs",
-    "slow_cold_high": "ss, 1.32 V, -40 C, wcs passives and HBTs",
-    "fast_hot_high": "ff, 1.32 V, 85 C, bcs passives and HBTs",
-    "fast_cold_low": "ff, 1.08 V, -40 C, bcs passives and HBTs",
-}
+
+def describe(corner):
+    passives = {corner[key] for key in ("res", "cap", "hbt")}
+    kinds = (f"{passives.pop()} passives and HBTs" if len(passives) == 1 else
+             f"{corner['res']} resistors, {corner['cap']} capacitors, {corner['hbt']} HBTs")
+    return f"{corner['process']}, {corner['vdd']:g} V, {corner['temp']} C, {kinds}"
+
+
+# the crossings are the corners of CONFIG beyond the locked ones
+LOCKED = set(corners_of("signoff/receiver.toml"))
+CROSSINGS = {corner["name"]: describe(corner) for corner in entries_of(CONFIG, "corner")
+             if corner["name"] not in LOCKED}
 BENCHES = {
     "frontend": "lna, transformer, splitter",
     "noise": "lna, transformer, splitter",
