@@ -352,6 +352,36 @@ fast_cold, with walks of 2.80, 2.93, 1.00, 1.05 and 3.20 %. Part of the gain ass
 bcs resistors come with ff devices. The heat alone also lifts the shunt's gate, but ff
 devices with typical resistors were not run.
 
+2.17 Template lost with slow devices and fast passives
+------------------------------------------------------
+At ss, 1.08 V, 85 C with the resistors and capacitors at bcs, the whole receiver held
+62.9 mV with bcs HBTs and 57.7 mV with wcs HBTs (bench ``pattern`` at the crossings
+slow_hot_bcs and slow_hot_bcs_rc), and the template peaked at 247 mV with a 74 ps main
+lobe. The MIM delay steps were 10 % small there, so the taps came 18 % closer together
+than at slow_hot (60 against 74 ps), while the ss tap buffers and drivers kept their
+slow_hot speed and reached 62 % of their swing. The same generator at 27 C held only
+79.8 mV, so the heat was not the cause. The attempts are listed below.
+
+1. Starve mirrors at 0.85 and 0.70 of their width gave 78.7 and 97.1 mV at
+   slow_hot_bcs and more output at every corner, but widened the slow_cold lobe to
+   118 and 141 ps. There the common mode rose to 21.7 and 20.9 mV, the walk to 4.2 %,
+   and at 0.70 the alignment search ran off its edge. Not kept.
+2. A stronger fast-corner shunt (its rppd at 100 to 115 um) was worked out from DC
+   operating points only. It would take 25 % of ibias at slow_hot_bcs but 13 % at
+   typical and 19 % at fast_cold, and nothing at ss and 27 C, where the same loss
+   stands. Not built.
+3. Delay steps of n+ diffusion, drawn as the long drain of an off nmos, in place of the
+   MIM plates. The kit's MOS junction follows the transistor corner (8 % more at ss and
+   8 % less at ff), so the taps now move apart with the slow devices, as the drivers'
+   loads do, and the passives' corner no longer moves them. The areas were set to give
+   the typical taps within 1 ps of before. Kept.
+
+With attempt 3 the template at slow_hot_bcs peaks at 367 mV with a 95 ps lobe, and the
+pattern bench gives 89.4 mV at slow_hot_bcs, 82.6 mV at slow_hot_bcs_rc, 114.7 mV at
+typical, 93.5 mV at slow_hot, 132.6 mV at slow_cold, 135.6 mV at fast_cold and 100.2 mV
+at fast_hot, with walks of 2.44, 2.56, 2.96, 0.88, 0.77, 3.31 and 2.69 %. The bench
+``model`` gives 10.33 % at typical and -0.63 to 6.98 % elsewhere.
+
 3 Multiplier and integrator
 ===========================
 

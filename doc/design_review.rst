@@ -368,6 +368,12 @@ given below with the fix and the run that covers each.
        doc/step_control.rst, and the CPU time of one deck fell by 28 to 37 %. A
        clean-clone CI run at five corners took 28.5 minutes (commit bd1c316).
      - The README's CPU table and the wall time of the clean-clone run at five corners.
+   * - G6
+     - serious
+     - At ss, 1.08 V, 85 C with bcs passives the receiver held 62.9 mV and the
+       template 247 mV.
+     - Delay steps of n+ junction, which follow the transistor corner (design note 2.17).
+     - Crossings ``slow_hot_bcs`` and ``slow_hot_bcs_rc`` of ``make crossings``.
 
 6 Review of a sampled common-mode servo, not built
 ==================================================
