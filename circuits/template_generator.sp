@@ -69,19 +69,13 @@ XMNB out stop    vss vss template_nmos w={wn}
 * is 1.5 % of a minimum length and sets most of the tap delay spread. The
 * sensing pair is therefore drawn long, and it is PMOS-heavy to lift its
 * trip point at the slow corners.
-*
-* The delay step is n+ diffusion on the slow node, drawn as the long drain of
-* an off nmos, and not a MIM plate. The kit's MOS junction follows the
-* transistor corner (8 % more at ss, 8 % less at ff), so the taps move apart
-* with the slow devices that also slow the tap buffers and drivers. A MIM
-* step follows its own corner and let the taps close up on slow devices.
-.subckt template_starved in out_b nbias vdd vss reach=2u
+.subckt template_starved in out_b nbias vdd vss side=2u
 XMP  slow  in    vdd   vdd template_pmos w=6u                      $ precharge within a few ns
 XMN  slow  in    mid   vss template_nmos w=24u                     $ switch, keeps the mirror saturated
 XMS  mid   nbias vss   vss template_nmos w=128u l=2u               $ 16 x ibias, 256 um2
 XMF  slow  sense snap  vss template_nmos w=12u                     $ regenerative pull-down
 XMG  snap  in    vss   vss template_nmos w=12u                     $ opens the feedback at precharge
-XCJ  slow  vss   vss   vss sg13_lv_nmos w=10u l=0.13u ng=1 ad={10u*reach} pd={2*reach+10u} as=3.4p ps=20.68u   $ step, 0.78 fF/um2 at typical
+XCR  slow  vss   cap_cmim w={side} l={side}
 XIS  slow  sense vdd   vss template_inverter wn=4u  wp=24u l=0.26u
 XIB  sense out_b vdd   vss template_inverter wn=18u wp=36u l=0.2u
 Cwire_sl slow    vss 1f
@@ -122,7 +116,7 @@ Cwire_c  complement vss {3f*size}
 XMB ibias ibias vss vss sg13_lv_nmos w=8u  l=2u   ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   $ diode at the mirrors' length, 1 mV of threshold mismatch
 XMD vss   ibias vss vss sg13_lv_nmos w=4u  l=4u   ng=1 as=1.36p ad=1.36p ps=8.68u  pd=8.68u    $ cut by the gate of XMBS, so the kick that sets the starve current is kept
 
-* Fast-corner shunt. At ff and 85 C the taps come about a quarter closer
+* Fast-corner shunt. At ff, 85 C and bcs the taps come about a quarter closer
 * together while the tap buffers keep their speed, so the drivers lose swing.
 * XMBS then takes part of ibias beside XMB and the mirrors carry less. Its
 * source returns through devices held in weak inversion, which conduct only
@@ -141,14 +135,13 @@ XMW3  shunt shunt_gate vss vss template_nmos w=150u
 XIN0 clk   clk_b  vdd vss template_inverter wn=6u  wp=12u l=0.26u   $ light load on the 100 ohm clock source
 XIN1 clk_b launch vdd vss template_inverter wn=24u wp=48u l=0.26u   $ drives four starved stages, long for the common delay spread
 
-* Parallel starved stages, one junction step of about 137 um2 (107 fF at
-* typical) per tau. The fixed delay of the switch and the sensing inverters
-* is common to every tap, so the spacing is set mainly by the mirrored
-* current and the steps.
-XS0 launch tap0 ibias vdd vss template_starved reach=1.55u    $ 15.5 um2
-XS1 launch tap1 ibias vdd vss template_starved reach=15.1u    $ 151 um2
-XS2 launch tap2 ibias vdd vss template_starved reach=28.8u    $ 288 um2
-XS3 launch tap3 ibias vdd vss template_starved reach=42.6u    $ 426 um2
+* Parallel starved stages, one capacitor step of 108 fF per tau. The fixed
+* delay of the switch and the sensing inverters is common to every tap, so
+* the spacing is set mainly by the mirrored current and the steps.
+XS0 launch tap0 ibias vdd vss template_starved side=3.41u    $ 18 fF
+XS1 launch tap1 ibias vdd vss template_starved side=9.11u    $ 126 fF
+XS2 launch tap2 ibias vdd vss template_starved side=12.43u   $ 234 fF
+XS3 launch tap3 ibias vdd vss template_starved side=15.04u   $ 342 fF
 
 * The end taps carry one unit each and the inner taps three, but the end
 * buffers are two thirds of the inner size, because their narrower devices
