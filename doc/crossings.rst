@@ -9,10 +9,12 @@ without mismatch, at the crossings of the corners that the specification's range
 allow, with
 ``signoff sim crossings/receiver.toml BENCH --corner CROSSING --samples 0``. The multiplier and
 integrator are simulated from their extraction (``make pex``) and the other blocks
-from their schematics. These figures come from commit 3124850. The crossings are listed
+from their schematics. These figures come from commit 8140a8d. The crossings are listed
 below.
 
 * ``slow_cold_bcs``: ss, 1.08 V, -40 C, bcs passives and HBTs
+* ``slow_hot_bcs``: ss, 1.08 V, 85 C, bcs passives and HBTs
+* ``slow_hot_bcs_rc``: ss, 1.08 V, 85 C, bcs resistors, bcs capacitors, wcs HBTs
 * ``fast_cold_wcs``: ff, 1.32 V, -40 C, wcs passives and HBTs
 * ``slow_hot_high``: ss, 1.32 V, 85 C, wcs passives and HBTs
 * ``slow_cold_high``: ss, 1.32 V, -40 C, wcs passives and HBTs
@@ -53,6 +55,48 @@ too, against the same limit, and they are marked as not set there.
      - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
      - at least 10
      - 14.399
+     - dB
+     - met on the schematic
+   * - frontend
+     - slow_hot_bcs
+     - largest S11 from 3.1 to 10.6 GHz
+     - at most -8
+     - -9.2101
+     - dB
+     - met on the schematic
+   * - frontend
+     - slow_hot_bcs
+     - largest S11 from 3.1 to 10.6 GHz
+     - at most -10
+     - -9.2101
+     - dB
+     - missed on the schematic (stretch)
+   * - frontend
+     - slow_hot_bcs
+     - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
+     - at least 10
+     - 14.569
+     - dB
+     - met on the schematic
+   * - frontend
+     - slow_hot_bcs_rc
+     - largest S11 from 3.1 to 10.6 GHz
+     - at most -8
+     - -9.8011
+     - dB
+     - met on the schematic
+   * - frontend
+     - slow_hot_bcs_rc
+     - largest S11 from 3.1 to 10.6 GHz
+     - at most -10
+     - -9.8011
+     - dB
+     - missed on the schematic (stretch)
+   * - frontend
+     - slow_hot_bcs_rc
+     - smallest voltage gain from the matched input to the differential multiplier input, 3.1 to 10.6 GHz
+     - at least 10
+     - 13.732
      - dB
      - met on the schematic
    * - frontend
@@ -175,6 +219,34 @@ too, against the same limit, and they are marked as not set there.
      - dB
      - not set here (typical only)
    * - noise
+     - slow_hot_bcs
+     - largest noise figure from 3.1 to 10.6 GHz, from .noise
+     - at most 6
+     - 4.1869
+     - dB
+     - met on the schematic
+   * - noise
+     - slow_hot_bcs
+     - noise figure averaged over 3.1 to 10.6 GHz, from .noise
+     - at most 4.5
+     - 3.7862
+     - dB
+     - not set here (typical only)
+   * - noise
+     - slow_hot_bcs_rc
+     - largest noise figure from 3.1 to 10.6 GHz, from .noise
+     - at most 6
+     - 4.7977
+     - dB
+     - met on the schematic
+   * - noise
+     - slow_hot_bcs_rc
+     - noise figure averaged over 3.1 to 10.6 GHz, from .noise
+     - at most 4.5
+     - 4.2111
+     - dB
+     - not set here (typical only)
+   * - noise
      - fast_cold_wcs
      - largest noise figure from 3.1 to 10.6 GHz, from .noise
      - at most 6
@@ -252,6 +324,20 @@ too, against the same limit, and they are marked as not set there.
      - 
      - met on the schematic
    * - stability
+     - slow_hot_bcs
+     - smallest stability factor mu of the input stage from 0.1 to 30 GHz
+     - at least 1
+     - 1.133
+     - 
+     - met on the schematic
+   * - stability
+     - slow_hot_bcs_rc
+     - smallest stability factor mu of the input stage from 0.1 to 30 GHz
+     - at least 1
+     - 1.183
+     - 
+     - met on the schematic
+   * - stability
      - fast_cold_wcs
      - smallest stability factor mu of the input stage from 0.1 to 30 GHz
      - at least 1
@@ -298,6 +384,34 @@ too, against the same limit, and they are marked as not set there.
      - largest common-mode excursion of the template during the pulse
      - at most 20
      - 28.295
+     - mV
+     - missed on the schematic
+   * - template
+     - slow_hot_bcs
+     - peak differential template at the quad gates
+     - at least 300
+     - 246.99
+     - mV
+     - missed on the schematic
+   * - template
+     - slow_hot_bcs
+     - largest common-mode excursion of the template during the pulse
+     - at most 20
+     - 24.201
+     - mV
+     - missed on the schematic
+   * - template
+     - slow_hot_bcs_rc
+     - peak differential template at the quad gates
+     - at least 300
+     - 246.99
+     - mV
+     - missed on the schematic
+   * - template
+     - slow_hot_bcs_rc
+     - largest common-mode excursion of the template during the pulse
+     - at most 20
+     - 24.201
      - mV
      - missed on the schematic
    * - template
@@ -389,6 +503,48 @@ too, against the same limit, and they are marked as not set there.
      - common-mode move of x across the window with no signal
      - at least -15, at most 15
      - 123.51
+     - mV
+     - missed
+   * - core
+     - slow_hot_bcs
+     - held output against Q/C for a known differential charge into the quad
+     - at least -5, at most 5
+     - -11.159
+     - %
+     - missed
+   * - core
+     - slow_hot_bcs
+     - capacitance on each x node in hold, every parasitic included
+     - at most 350
+     - 292.6
+     - fF
+     - met
+   * - core
+     - slow_hot_bcs
+     - common-mode move of x across the window with no signal
+     - at least -15, at most 15
+     - 104.55
+     - mV
+     - missed
+   * - core
+     - slow_hot_bcs_rc
+     - held output against Q/C for a known differential charge into the quad
+     - at least -5, at most 5
+     - -11.159
+     - %
+     - missed
+   * - core
+     - slow_hot_bcs_rc
+     - capacitance on each x node in hold, every parasitic included
+     - at most 350
+     - 292.6
+     - fF
+     - met
+   * - core
+     - slow_hot_bcs_rc
+     - common-mode move of x across the window with no signal
+     - at least -15, at most 15
+     - 104.55
      - mV
      - missed
    * - core
@@ -511,6 +667,34 @@ too, against the same limit, and they are marked as not set there.
      - deg
      - met
    * - cmfb
+     - slow_hot_bcs
+     - phase margin of the common-mode feedback loop
+     - at least 45
+     - 49.765
+     - deg
+     - met
+   * - cmfb
+     - slow_hot_bcs
+     - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
+     - at least 45
+     - 91.845
+     - deg
+     - met
+   * - cmfb
+     - slow_hot_bcs_rc
+     - phase margin of the common-mode feedback loop
+     - at least 45
+     - 49.765
+     - deg
+     - met
+   * - cmfb
+     - slow_hot_bcs_rc
+     - phase margin of the vcm buffer, loop broken at its output, dump switches open and closed
+     - at least 45
+     - 91.845
+     - deg
+     - met
+   * - cmfb
      - fast_cold_wcs
      - phase margin of the common-mode feedback loop
      - at least 45
@@ -588,6 +772,20 @@ too, against the same limit, and they are marked as not set there.
      - %
      - met
    * - hold
+     - slow_hot_bcs
+     - quad current in hold, dummy gates at vdd, as a share of the RF current
+     - at most 1
+     - 0.10865
+     - %
+     - met
+   * - hold
+     - slow_hot_bcs_rc
+     - quad current in hold, dummy gates at vdd, as a share of the RF current
+     - at most 1
+     - 0.10865
+     - %
+     - met
+   * - hold
      - fast_cold_wcs
      - quad current in hold, dummy gates at vdd, as a share of the RF current
      - at most 1
@@ -627,6 +825,20 @@ too, against the same limit, and they are marked as not set there.
      - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
      - at least 50
      - 34.039
+     - mV
+     - missed on the schematic
+   * - headroom
+     - slow_hot_bcs
+     - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
+     - at least 50
+     - -4.2556
+     - mV
+     - missed on the schematic
+   * - headroom
+     - slow_hot_bcs_rc
+     - smallest VDS minus VDSAT of any stacked device, at idle and at the template peak
+     - at least 50
+     - -4.2556
      - mV
      - missed on the schematic
    * - headroom
@@ -699,6 +911,76 @@ too, against the same limit, and they are marked as not set there.
      - 3.8085
      - %
      - missed on the schematic
+   * - pattern
+     - slow_hot_bcs
+     - smallest output times the sent sign over a 16-symbol BPSK pattern, 40 mV peak at the matched input
+     - at least 80
+     - 62.853
+     - mV
+     - not set here (typical only)
+   * - pattern
+     - slow_hot_bcs
+     - smallest output times the sent sign over a 16-symbol BPSK pattern, 40 mV peak at the matched input
+     - at least 80
+     - 62.853
+     - mV
+     - missed on the schematic
+   * - pattern
+     - slow_hot_bcs
+     - largest differential output just before a window opens, over the same pattern
+     - at most 4
+     - 0.25719
+     - mV
+     - met on the schematic
+   * - pattern
+     - slow_hot_bcs
+     - average power from vdd and iref over the pattern
+     - at most 24
+     - 20.968
+     - mW
+     - not set here (typical only)
+   * - pattern
+     - slow_hot_bcs
+     - spread of the held magnitudes of each sign along the 16-symbol pattern, (max - min) / mean
+     - at most 3
+     - 2.8289
+     - %
+     - met on the schematic
+   * - pattern
+     - slow_hot_bcs_rc
+     - smallest output times the sent sign over a 16-symbol BPSK pattern, 40 mV peak at the matched input
+     - at least 80
+     - 57.709
+     - mV
+     - not set here (typical only)
+   * - pattern
+     - slow_hot_bcs_rc
+     - smallest output times the sent sign over a 16-symbol BPSK pattern, 40 mV peak at the matched input
+     - at least 80
+     - 57.709
+     - mV
+     - missed on the schematic
+   * - pattern
+     - slow_hot_bcs_rc
+     - largest differential output just before a window opens, over the same pattern
+     - at most 4
+     - 0.25797
+     - mV
+     - met on the schematic
+   * - pattern
+     - slow_hot_bcs_rc
+     - average power from vdd and iref over the pattern
+     - at most 24
+     - 20.162
+     - mW
+     - not set here (typical only)
+   * - pattern
+     - slow_hot_bcs_rc
+     - spread of the held magnitudes of each sign along the 16-symbol pattern, (max - min) / mean
+     - at most 3
+     - 2.8645
+     - %
+     - met on the schematic
    * - pattern
      - fast_cold_wcs
      - smallest output times the sent sign over a 16-symbol BPSK pattern, 40 mV peak at the matched input
@@ -899,6 +1181,24 @@ smallest output times the sent sign over the 16 symbols, against 80 mV).
      - 1.77393
      - 0.328454
      - 16.9997
+   * - slow_hot_bcs
+     - 62.8533
+     - 199.316
+     - 251.008
+     - 0
+     - 2.82887
+     - 4.65734
+     - 0.257193
+     - 20.9675
+   * - slow_hot_bcs_rc
+     - 57.7092
+     - 187.998
+     - 251.128
+     - 0
+     - 2.86455
+     - 6.71738
+     - 0.25797
+     - 20.1619
    * - fast_cold_wcs
      - 150.014
      - 213.585

@@ -354,33 +354,47 @@ devices with typical resistors were not run.
 
 2.17 Template lost with slow devices and fast passives
 ------------------------------------------------------
-At ss, 1.08 V, 85 C with the resistors and capacitors at bcs, the whole receiver held
+At ss, 1.08 V, 85 C with the resistors and capacitors at bcs, the whole receiver holds
 62.9 mV with bcs HBTs and 57.7 mV with wcs HBTs (bench ``pattern`` at the crossings
-slow_hot_bcs and slow_hot_bcs_rc), and the template peaked at 247 mV with a 74 ps main
-lobe. The MIM delay steps were 10 % small there, so the taps came 18 % closer together
-than at slow_hot (60 against 74 ps), while the ss tap buffers and drivers kept their
-slow_hot speed and reached 62 % of their swing. The same generator at 27 C held only
-79.8 mV, so the heat was not the cause. The attempts are listed below.
+slow_hot_bcs and slow_hot_bcs_rc), and the template peaks at 247 mV with a 74 ps main
+lobe. The MIM delay steps are 10 % small there, so the taps come 18 % closer together
+than at slow_hot (60 against 74 ps), while the ss tap buffers and drivers keep their
+slow_hot speed and reach 62 % of their swing. The same generator at 27 C holds only
+79.8 mV, so the heat is not the cause. Three attempts were made, and none is kept.
 
 1. Starve mirrors at 0.85 and 0.70 of their width gave 78.7 and 97.1 mV at
    slow_hot_bcs and more output at every corner, but widened the slow_cold lobe to
    118 and 141 ps. There the common mode rose to 21.7 and 20.9 mV, the walk to 4.2 %,
-   and at 0.70 the alignment search ran off its edge. Not kept.
+   and at 0.70 the alignment search ran off its edge.
 2. A stronger fast-corner shunt (its rppd at 100 to 115 um) was worked out from DC
    operating points only. It would take 25 % of ibias at slow_hot_bcs but 13 % at
    typical and 19 % at fast_cold, and nothing at ss and 27 C, where the same loss
    stands. Not built.
 3. Delay steps of n+ diffusion, drawn as the long drain of an off nmos, in place of the
-   MIM plates. The kit's MOS junction follows the transistor corner (8 % more at ss and
-   8 % less at ff), so the taps now move apart with the slow devices, as the drivers'
-   loads do, and the passives' corner no longer moves them. The areas were set to give
-   the typical taps within 1 ps of before. Kept.
+   MIM plates. The kit's MOS junction follows the transistor corner (8 % more at ss,
+   8 % less at ff), so the taps moved apart with the slow devices. The pattern bench
+   gave 89.4 mV at slow_hot_bcs and 82.6 mV at slow_hot_bcs_rc, and 93.5 to 135.6 mV
+   at the five corners. ``make crossings`` on commit faa7663 then showed the cost at
+   1.32 V: 119.7 mV and a 3.65 % walk at fast_cold_wcs (150.0 mV and 2.89 % on the MIM
+   steps), a 4.75 % walk at slow_hot_high (1.95 %), and at fast_hot_high the pattern
+   bench's placement ran to the edge of its search. At fast_cold_wcs the junction is
+   at its smallest (ff, largest reverse bias) where the wcs MIM plates are at their
+   largest, and from 1.08 to 1.32 V at typical the main lobe widened by 0.8 ps on the
+   junction steps against 4.4 ps on the MIM steps (bench ``template``,
+   ``--at vdd=1.08,1.32``).
 
-With attempt 3 the template at slow_hot_bcs peaks at 367 mV with a 95 ps lobe, and the
-pattern bench gives 89.4 mV at slow_hot_bcs, 82.6 mV at slow_hot_bcs_rc, 114.7 mV at
-typical, 93.5 mV at slow_hot, 132.6 mV at slow_cold, 135.6 mV at fast_cold and 100.2 mV
-at fast_hot, with walks of 2.44, 2.56, 2.96, 0.88, 0.77, 3.31 and 2.69 %. The bench
-``model`` gives 10.33 % at typical and -0.63 to 6.98 % elsewhere.
+The crossing is listed in signoff/pending. A step that follows the transistor corner
+without the junction's fall with reverse bias is what the generator lacks.
+
+The clean-clone CI run of attempt 3 also missed offset_nominal at slow_hot, with
+73.6 mV in one of 20 samples, because the four added devices moved the mismatch draw.
+The MIM generator gives 80.4 mV in the worst of the same 20 seeds and 73.6 mV with
+``--seed 7`` (bench ``offset``, slow_hot, 20 samples each, means 89.2 and 88.7 mV,
+sigmas 6.6 and 6.7 mV), so that row meets its limit by the draw. The lowest samples
+are those whose quad gates sit highest (their bias before the window spreads by 18 mV
+at one sigma, from lo_bias in the quad reference) or whose template is lowest. With
+20 uA more into lo_bias, which lifts the gates by 38 mV, the worst sample of attempt 3
+fell from 73.6 to 28.8 mV: the core's headroom (row headroom).
 
 3 Multiplier and integrator
 ===========================
