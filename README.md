@@ -30,12 +30,18 @@ Each block is a hand-written SPICE subcircuit in `circuits/`, and the top cell
 | Port | Direction | Function |
 |---|---|---|
 | rf_in | input | antenna input, 50 ohm, AC-coupled inside the LNA |
-| clk_template | input | 110 MHz clock after the alignment delay, rising edge launches the template |
-| window | input | integration window, 0.4 ns high, centred on the pulse at the multiplier |
-| dump | input | integrator reset, 4 ns high |
+| clk_template | input | 110 MHz clock after the alignment delay, rising edge launches the template; driven through 100 ohm with 50 ps edges in every bench |
+| window | input | integration window, 0.4 ns high, centred on the pulse at the multiplier; 328 um of gate at 0.13 um, driven through 100 ohm with 50 ps edges in every bench; a weaker drive misses the output row |
+| dump | input | integrator reset, 4 ns high; driven through 100 ohm with 100 ps edges in every bench |
 | iref | input | 50 uA reference current into the pin |
-| out_p, out_n | output | held differential output, out_p above out_n for a positive pulse |
+| out_p, out_n | output | held differential output, out_p above out_n for a positive pulse; every figure is for a comparator input of a 4 um by 0.25 um sg13_lv NMOS pair (20 uA tail, 10 kohm loads) and 20 fF of wiring on each output |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+The window pin's gate is that of the window inverters and switches of the multiplier and
+integrator. With the window and dump driven through 200 ohm instead of 100 ohm, the
+pattern bench holds 60.4 mV at slow_hot, under the 80 mV row (commit 8140a8d, with the
+resistance that `_logic` in `uwbmeas/bench.py` gives those two pins set to 200 ohm; the
+alignment is searched again).
 
 ## 2 Results
 
