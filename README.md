@@ -45,22 +45,20 @@ alignment is searched again).
 
 ## 2 Results
 
-Every figure below was made by `.ci/run` on a clean clone of commit e07cd0b on
-2026-12-21, at the five corners of the lock. In every bench of the receiver the multiplier and integrator are simulated from
-their extracted layouts (`make pex`) and the other blocks from their schematics. signoff
-marks a row `schematic` where any block of its bench comes from a schematic, and
-`configured` where every block comes from the extraction. The drawn cells' own rows are
-judged on Magic's extraction of each cell, marked `layout`. The row model_agreement
-compares the behavioural model with the transistors at each corner.
-The margin is the distance of the worst figure from the nearest limit, negative where
-the row is missed. Rows that are missed stand in `signoff/pending` with their reasons.
-That run ended `SIGNOFF PASS` for the multiplier and the integrator. The receiver's
-sign-off failed only because two rows on the pending list, offset_nominal and
-template_peak_mismatch, were met at every corner. The next commit removed the two rows,
-and a clean-clone run of commit d11df40 with an empty HOME then ended `SIGNOFF OPEN` for
-the receiver, with every failure on the pending list and both planted faults caught,
-and gave tables identical to those below in 17.6 minutes. The later commits change only
-the documents. The tables are written by
+Every figure below was made by `.ci/run` on a clean clone of commit 74ee34a on
+2026-12-22, with an empty HOME, at the five corners of the lock. In every bench of the
+receiver the multiplier and integrator are simulated from their extracted layouts
+(`make pex`) and the other blocks from their schematics. signoff marks a row `schematic`
+where any block of its bench comes from a schematic, and `configured` where every block
+comes from the extraction. The drawn cells' own rows are judged on Magic's extraction of
+each cell, marked `layout`. The row model_agreement compares the behavioural model with
+the transistors at each corner. The margin is the distance of the worst figure from the
+nearest limit, negative where the row is missed. Rows that are missed stand in
+`signoff/pending` with their reasons. That run exited 0: 97 tests, the model's
+testbench and its harness passed, the multiplier and the integrator ended
+`SIGNOFF PASS`, and the receiver `SIGNOFF OPEN`, with every failure on the pending list
+and both of its planted faults caught. The later commits change only the documents.
+The tables are written by
 `python3 tools/results_table.py CONFIG build/signoff/NAME` from the run's
 `spec/values.csv`. Mismatch rows give the least and greatest of 20 samples, or the
 3-sigma range about the mean.
@@ -192,26 +190,26 @@ The benches, what they run and the figures they print are listed below.
 The CPU time of each bench in seconds, summed over its ngspice runs from the
 `Total analysis time` line of each log (`python3 tools/cpu_time.py` after a run), is
 given below for the same run. The offset, template and mismatch benches' figures cover
-their 20 samples at every corner. The whole CI run took 19.3 minutes of wall time on
-8 cores (1156 s), with nothing else running. The design review's clean-clone run had
+their 20 samples at every corner. The whole CI run took 11.2 minutes of wall time on
+8 cores (673 s), with nothing else running. The design review's clean-clone run had
 taken 33 minutes at four corners before the step control of doc/step_control.rst.
 
 | bench | typical | slow_hot | slow_cold | fast_cold | fast_hot |
 |---|---:|---:|---:|---:|---:|
-| cmfb | 1 | 1 | 1 | 1 | 1 |
-| core | 7 | 7 | 7 | 7 | 7 |
-| frontend | 1 | 1 | 1 | 1 | 0 |
-| headroom | 18 | 18 | 19 | 22 | 20 |
+| cmfb | 0 | 0 | 0 | 0 | 0 |
+| core | 4 | 4 | 5 | 5 | 5 |
+| frontend | 0 | 1 | 0 | 0 | 0 |
+| headroom | 11 | 11 | 12 | 12 | 11 |
 | hold | 0 | 0 | 0 | 0 | 0 |
-| mismatch | 3 | 4 | 3 | 3 | 2 |
-| model | 86 | 92 | 85 | 96 | 76 |
-| noise | 0 | 1 | 0 | 0 | 0 |
-| offset | 457 | 475 | 511 | 451 | 427 |
-| pattern | 115 | 122 | 120 | 110 | 109 |
-| polarity | 11 | 11 | 11 | 13 | 12 |
+| mismatch | 2 | 2 | 2 | 2 | 1 |
+| model | 43 | 46 | 47 | 46 | 44 |
+| noise | 0 | 0 | 0 | 0 | 0 |
+| offset | 273 | 291 | 292 | 270 | 269 |
+| pattern | 66 | 73 | 73 | 68 | 66 |
+| polarity | 7 | 8 | 7 | 8 | 7 |
 | stability | 0 | 0 | 0 | 0 | 0 |
-| startup | 331 | 298 | 298 | 360 | 310 |
-| template | 478 | 494 | 548 | 459 | 446 |
+| startup | 189 | 172 | 168 | 214 | 178 |
+| template | 288 | 299 | 291 | 291 | 292 |
 
 ## 5 Behavioural model
 
