@@ -372,9 +372,8 @@ given below with the fix and the run that covers each.
      - serious
      - At ss, 1.08 V, 85 C with bcs passives the receiver held 62.9 mV and the
        template 247 mV.
-     - Not mended: three attempts in design note 2.17; the crossing is listed in
-       signoff/pending.
-     - Crossings ``slow_hot_bcs`` and ``slow_hot_bcs_rc`` of ``make crossings``.
+     - Not mended; three attempts in design note 2.17, listed as pending.
+     - Crossings ``slow_hot_bcs`` and ``slow_hot_bcs_rc``.
 
 6 Review of a sampled common-mode servo, not built
 ==================================================
